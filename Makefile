@@ -1,0 +1,37 @@
+# wien: self-calibrating 1.000 MHz Wien RC oscillator on IHP SG13G2.
+#   make osc      the main job: the whole oscillator at typical, trimmed by the calibration
+#                 logic on the model, then on transistors at the code found
+#   make test     the project's tests: own unit tests, then signoff run on every
+#                 configuration in signoff/, then the pending list
+#   make bench B=NAME [CORNER=tt]   one bench at one corner while designing
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff pending osc bench rtl clean
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: open items"; cat signoff/pending
+
+osc:
+	signoff sim signoff/wien.toml calib --corner tt
+
+bench:
+	signoff sim signoff/wien.toml $(B) --corner $(CORNER)
+
+# the calibration logic and the model compile together (Icarus)
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_calib.vvp rtl/wien_cal.sv model/wien_osc_model.sv model/tb_calib.sv
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* Bench fixture of wien: what the microcontroller puts around the IP. Not part of the IP.
+* Hand-written. Needs the kit's standard cells (sg13g2_stdcell.spice) and .param vdd.
+*
+* wien_drv: a logic input of the IP driven as from a flop of the microcontroller: an ideal
+* level or edge at IN, then two kit inverters, so the IP sees a real output impedance and
+* a real edge (about 30-60 ps into the IP's gate load).
+.subckt wien_drv VDRV VSS IN OUT
+Xa mid IN  VDRV VSS sg13g2_inv_1
+Xb OUT mid VDRV VSS sg13g2_inv_1
+.ends wien_drv
+*
+* wien_code: the trim code CODE7..CODE0 as the calibration logic's flops hold it, from the
+* parameter code (0..255), each bit through wien_drv. Bit i = floor(code/2^i) mod 2.
+.subckt wien_code VDRV VSS C7 C6 C5 C4 C3 C2 C1 C0 code=0
+V0 s0 VSS {vdd*(floor(code/1)-2*floor(code/2))}
+V1 s1 VSS {vdd*(floor(code/2)-2*floor(code/4))}
+V2 s2 VSS {vdd*(floor(code/4)-2*floor(code/8))}
+V3 s3 VSS {vdd*(floor(code/8)-2*floor(code/16))}
+V4 s4 VSS {vdd*(floor(code/16)-2*floor(code/32))}
+V5 s5 VSS {vdd*(floor(code/32)-2*floor(code/64))}
+V6 s6 VSS {vdd*(floor(code/64)-2*floor(code/128))}
+V7 s7 VSS {vdd*(floor(code/128)-2*floor(code/256))}
+X0 VDRV VSS s0 C0 wien_drv
+X1 VDRV VSS s1 C1 wien_drv
+X2 VDRV VSS s2 C2 wien_drv
+X3 VDRV VSS s3 C3 wien_drv
+X4 VDRV VSS s4 C4 wien_drv
+X5 VDRV VSS s5 C5 wien_drv
+X6 VDRV VSS s6 C6 wien_drv
+X7 VDRV VSS s7 C7 wien_drv
+.ends wien_code
+*
+* wien_clkload: what CLK drives: the calibration counter's clock pin and the clock tree's
+* first buffer (two kit inverter inputs, about 5 fF) and about 200 um of wire (20 fF).
+.subckt wien_clkload VDRV VSS CLK
+Xa ya CLK VDRV VSS sg13g2_inv_1
+Xb yb CLK VDRV VSS sg13g2_inv_1
+Cw CLK VSS 20f
+.ends wien_clkload
+*
+* wien_bench: the IP in its surroundings. The constant-gm reference feeds IBIAS from the
+* IP's own supply VDD (its current counts in the IP's supply current); EN and the code come
+* through wien_drv from the microcontroller's supply VDRV, which also feeds CLK's load.
+* EN_S is the ideal enable level or edge; probe the IP's nets as xNAME.xdut.NET.
+.subckt wien_bench VDD VDRV VSS EN_S CLK code=0
+Xref VDD VSS ibias iref_cgm
+Xen  VDRV VSS EN_S en wien_drv
+Xcode VDRV VSS c7 c6 c5 c4 c3 c2 c1 c0 wien_code code={code}
+Xdut VDD VSS en ibias c7 c6 c5 c4 c3 c2 c1 c0 CLK wien_top
+Xload VDRV VSS CLK wien_clkload
+.ends wien_bench

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""After bench startup: enable to the first full-swing clock edge, for each code the deck ran.
+
+The deck writes start_c<code>.txt (time, v(clk), v(en), vdd) into $SIGNOFF_DIR. The first
+full-swing clock edge is the first rising CLK edge from which every later period lies within
+2% of the settled period and every high phase within 40-60% of its period (model/measure.py,
+first_good_edge): runts and the slow first cycles of the growing sine don't count.
+t_us runs from EN crossing VDD/2 to that edge. Prints t_code<c>_us per code and t_us, the
+worst; exits non-zero if a file is missing or unreadable.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import measure  # noqa: E402
+
+CODES = (0, 128, 255)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise measure.MeasureError("$SIGNOFF_DIR is not set")
+    worst = None
+    for c in CODES:
+        t, clk, en, vdd = measure.read_columns(os.path.join(d, f"start_c{c}.txt"), 4)
+        half = 0.5 * vdd[0]
+        en_rise, _ = measure.crossings(t, en, half)
+        if not en_rise:
+            raise measure.MeasureError(f"code {c}: EN never rises")
+        t_edge, p_set = measure.first_good_edge(t, clk, half)
+        t_us = (t_edge - en_rise[0]) * 1e6
+        print(f"t_code{c}_us = {t_us:.4f}")
+        print(f"f_code{c}_mhz = {1e-6 / p_set:.5f}")
+        worst = t_us if worst is None else max(worst, t_us)
+    print(f"t_us = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as e:
+        print(f"startup_post: ERROR {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Command bench calib: characterise the transistors, build the model, calibrate on it,
+and check the transistors at the code found.
+
+1. Transient of wien_top (with the bench's constant-gm reference) at codes 0, 2^i and 255,
+   at most three ngspice runs at once, at the corner signoff gives.
+2. The model's table for that corner (model/wien_osc_model.sv reads it).
+3. wien_cal trims the model in Icarus (model/tb_calib.sv): the code found, reset to done.
+4. Transients of wien_top at the found code and at two codes outside the table.
+
+Prints f_cal_mhz f_model_mhz cal_ms model_err_pct idd_ua duty_pct amp_mv code (and more),
+writes only in $SIGNOFF_DIR, and exits non-zero when any simulation fails.
+"""
+import concurrent.futures as cf
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.getcwd()
+FIGS = ["f_mhz", "idd_ua", "duty_pct", "amp_mv", "t_su_us"]
+N_PER = 20           # periods averaged
+T_SETTLE_US = 30.0   # enable at 1 us, start-up <= 20 us, amplitude settled after that
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"calib: ERROR ${name} is not set (run by signoff as a command bench)")
+    return v
+
+
+def deck(code, vdd, header, netlist):
+    """The transient deck of wien_top at one code."""
+    # longest period expected: code 255 at the slow corner, about 0.4 MHz, with margin
+    f_min_mhz = 1.65 / (1.0 + 0.0069 * code) / 1.7
+    tstop_us = T_SETTLE_US + (N_PER + 4) / f_min_mhz
+    half = vdd / 2.0
+    pdk = env("PDK_ROOT")
+    return f"""* calib: wien_top at code {code} in the bench fixture, {vdd} V
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/wien_top.spice
+.include {ROOT}/benches/iref_cgm.spice
+.include {ROOT}/benches/fixture.spice
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-4
+* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply
+Vdd vdd 0 {vdd:.4f}
+Vdrv vdrv 0 {vdd:.4f}
+* EN from a flop: a 1 ns edge at 1 us
+Ven en_s 0 pwl(0 0 1u 0 1.001u {vdd:.4f})
+Xb vdd vdrv 0 en_s clk wien_bench code={code}
+* power-up state with EN low: the clock buffer's latch open (gate low); see wien_clkbuf
+.nodeset v(xb.xdut.xbuf.gate)=0
+.control
+set num_threads=1
+save v(clk) v(xb.xdut.sine) vdd#branch
+tran 2n {tstop_us:.3f}u 0 2n
+meas tran tsu when v(clk)={half:.4f} rise=1
+meas tran ta when v(clk)={half:.4f} rise=1 td={T_SETTLE_US}u
+meas tran tb when v(clk)={half:.4f} rise={N_PER + 1} td={T_SETTLE_US}u
+meas tran vhi avg v(clk) from=$&ta to=$&tb
+meas tran iav avg vdd#branch from=$&ta to=$&tb
+meas tran smax max v(xb.xdut.sine) from=$&ta to=$&tb
+meas tran smin min v(xb.xdut.sine) from=$&ta to=$&tb
+let f_mhz = {N_PER}e-6 / (tb - ta)
+let idd_ua = -1e6 * iav
+let duty_pct = 100 * vhi / {vdd:.4f}
+let amp_mv = 500 * (smax - smin)
+let t_su_us = 1e6 * tsu - 1.0
+echo "f_mhz = $&f_mhz"
+echo "idd_ua = $&idd_ua"
+echo "duty_pct = $&duty_pct"
+echo "amp_mv = $&amp_mv"
+echo "t_su_us = $&t_su_us"
+.endc
+.end
+"""
+
+
+def run_code(code, vdd, header, netlist, outdir):
+    d = os.path.join(outdir, f"code{code:03d}")
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "run.sp"), "w") as f:
+        f.write(deck(code, vdd, header, netlist))
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(d, "run.log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed at code {code} (see {d}/run.log)")
+    for bad in ("Error", "error:", "Timestep too small", "failed"):
+        if bad in log:
+            raise measure.MeasureError(f"ngspice at code {code}: '{bad}' in {d}/run.log")
+    return measure.parse_figures(log, FIGS)
+
+
+def run_many(codes, vdd, header, netlist, outdir):
+    with cf.ThreadPoolExecutor(max_workers=3) as ex:
+        futs = {c: ex.submit(run_code, c, vdd, header, netlist, outdir) for c in codes}
+        return {c: futs[c].result() for c in codes}
+
+
+def run_model(table_file, outdir):
+    d = os.path.join(outdir, "model")
+    os.makedirs(d, exist_ok=True)
+    srcs = [os.path.join(ROOT, p) for p in
+            ("rtl/wien_cal.sv", "model/wien_osc_model.sv", "model/tb_calib.sv")]
+    exe = os.path.join(d, "tb_calib.vvp")
+    p = subprocess.run(["iverilog", "-g2012", "-o", exe] + srcs, cwd=d,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise measure.MeasureError("iverilog failed:\n" + p.stdout + p.stderr)
+    p = subprocess.run(["vvp", "-n", exe, "+table=" + os.path.relpath(table_file, d)], cwd=d,
+                       capture_output=True, text=True)
+    with open(os.path.join(d, "run.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0 or "ERROR" in p.stdout + p.stderr:
+        raise measure.MeasureError("tb_calib failed:\n" + p.stdout + p.stderr)
+    return measure.parse_figures(p.stdout, ["code", "fail", "cal_ms", "ref_periods",
+                                             "f_model_mhz", "reset_code", "f_reset_mhz"])
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    outdir = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # 1. characterisation runs
+    tab = run_many(measure.TABLE_CODES, vdd, header, netlist, outdir)
+    for c in measure.TABLE_CODES:
+        r = tab[c]
+        print(f"table code {c:3d}: f = {r['f_mhz']:.5f} MHz, idd = {r['idd_ua']:.3f} uA, "
+              f"duty = {r['duty_pct']:.2f} %, amp = {r['amp_mv']:.1f} mV, "
+              f"t_su = {r['t_su_us']:.2f} us")
+
+    # 2. the model's table
+    fit = measure.fit_table({c: tab[c]["f_mhz"] for c in measure.TABLE_CODES})
+    t_su = max(tab[c]["t_su_us"] for c in measure.TABLE_CODES)
+    duty = sum(tab[c]["duty_pct"] for c in measure.TABLE_CODES) / len(measure.TABLE_CODES)
+    table_file = os.path.join(outdir, f"table_{corner}.txt")
+    with open(table_file, "w") as f:
+        # settling after a code step is not characterised yet: tau 0 (the code-step bench
+        # is open), so the model changes frequency at the next period
+        f.write(measure.table_text(fit, t_su, 0.0, tab[0]["idd_ua"], tab[255]["idd_ua"],
+                                   duty))
+    print(f"table f0_mhz = {fit['f0_mhz']:.5f}; k = {fit['k']:.5f}; u = "
+          + " ".join(f"{u:.5f}" for u in fit["u"]))
+    print(f"model_k = {fit['k']:.6f}")
+
+    # 3. calibration on the model
+    cal = run_model(table_file, outdir)
+    code = int(cal["code"])
+    print(f"model: code {code}, fail {int(cal['fail'])}, {cal['ref_periods']:.2f} reference "
+          f"periods")
+
+    # 4. transistors at the found code and two codes outside the table
+    checks = measure.check_codes(code)
+    runs = run_many([code] + checks, vdd, header, netlist, outdir)
+    pairs = []
+    for c in [code] + checks:
+        fm = measure.f_model(fit, c)
+        print(f"check code {c:3d}: transistors {runs[c]['f_mhz']:.5f} MHz, model {fm:.5f} MHz,"
+              f" {measure.err_pct(fm, runs[c]['f_mhz']):+.3f} %")
+        pairs.append((fm, runs[c]["f_mhz"]))
+    r = runs[code]
+    print(f"code = {code}")
+    print(f"cal_fail = {int(cal['fail'])}")
+    print(f"f_cal_mhz = {r['f_mhz']:.6f}")
+    print(f"f_model_mhz = {cal['f_model_mhz']:.6f}")
+    print(f"cal_ms = {cal['cal_ms']:.6f}")
+    print(f"model_err_pct = {measure.worst_err_pct(pairs):.4f}")
+    print(f"idd_ua = {r['idd_ua']:.4f}")
+    print(f"duty_pct = {r['duty_pct']:.3f}")
+    print(f"amp_mv = {r['amp_mv']:.2f}")
+    print(f"f_top_mhz = {tab[0]['f_mhz']:.5f}")
+    print(f"f_bottom_mhz = {tab[255]['f_mhz']:.5f}")
+    # before trim: the model at the reset code (the tt 1 MHz code) at this corner
+    print(f"reset_code = {int(cal['reset_code'])}")
+    print(f"f_pretrim_err_pct = {measure.err_pct(cal['f_reset_mhz'], 1.0):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as e:
+        print(f"calib: ERROR {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,208 @@
+"""Measurements of the command bench calib: reading ngspice's figures, building the model's
+table from the transistor runs, and comparing the model with the transistors.
+
+    f(code) = f0 / (1 + U + k U^2),   U = sum_i b_i u_i
+
+u_i is bit i's share of the period (its switched capacitance over the fixed one); k bends
+the period's growth with U. From the runs at codes 0, 2^i and 255: w_i = f0 / f(2^i) - 1 =
+u_i + k u_i^2 for each bit alone, and code 255 (all bits) fixes k.
+
+Every function raises MeasureError on a missing, unreadable or impossible input; nothing is
+ever read as zero.
+"""
+import math
+import re
+
+TABLE_CODES = [0] + [1 << i for i in range(8)] + [255]
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_figures(text, names):
+    """Return {name: float} for each name printed as 'name = number' in text.
+
+    The last line of each name counts. A missing name, or one whose value is not a finite
+    number (ngspice's 'failed', nan, inf), raises MeasureError.
+    """
+    out = {}
+    for name in names:
+        found = None
+        for line in text.splitlines():
+            m = re.match(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", line)
+            if m:
+                found = m.group(1)
+        if found is None:
+            raise MeasureError(f"figure {name} not printed")
+        if not re.fullmatch(_NUM, found):
+            raise MeasureError(f"figure {name} unreadable: {found!r}")
+        val = float(found)
+        if not math.isfinite(val):
+            raise MeasureError(f"figure {name} not finite: {found!r}")
+        out[name] = val
+    return out
+
+
+def _u_of_w(w, k):
+    """Solve w = u + k u^2 for the root near w (the form without cancellation at small k)."""
+    disc = 1.0 + 4.0 * k * w
+    if disc <= 0:
+        raise MeasureError(f"no period share for w = {w} at k = {k}")
+    return 2.0 * w / (1.0 + math.sqrt(disc))
+
+
+def fit_table(f_mhz):
+    """Model parameters f0, u0..u7 and k from the frequencies (MHz) at codes 0, 2^i and 255.
+
+    Each added bit must lower the frequency (w_i > 0): a higher code switches more
+    capacitance into both arms. k is found by bisection on code 255 within |k| <= 0.25.
+    """
+    for c in TABLE_CODES:
+        if c not in f_mhz:
+            raise MeasureError(f"no frequency at code {c}")
+        if not (f_mhz[c] > 0 and math.isfinite(f_mhz[c])):
+            raise MeasureError(f"bad frequency at code {c}: {f_mhz[c]}")
+    f0 = f_mhz[0]
+    w = [f0 / f_mhz[1 << i] - 1.0 for i in range(8)]
+    for i, wi in enumerate(w):
+        if not wi > 0:
+            raise MeasureError(f"bit {i} does not lower the frequency (w{i} = {wi:.5f})")
+    w_all = f0 / f_mhz[255] - 1.0
+
+    def resid(k):
+        big_u = sum(_u_of_w(wi, k) for wi in w)
+        return big_u + k * big_u * big_u - w_all
+
+    lo, hi = max(-0.25, -0.999 / (4.0 * max(w))), 0.25
+    r_lo, r_hi = resid(lo), resid(hi)
+    if r_lo * r_hi > 0:
+        raise MeasureError(f"code 255 ({f_mhz[255]} MHz) fits no curvature within |k| <= 0.25")
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        r_mid = resid(mid)
+        if (r_mid < 0) == (r_lo < 0):
+            lo, r_lo = mid, r_mid
+        else:
+            hi = mid
+    k = 0.5 * (lo + hi)
+    return {"f0_mhz": f0, "u": [_u_of_w(wi, k) for wi in w], "k": k}
+
+
+def f_model(table, code):
+    """The model's frequency (MHz) at an 8-bit code."""
+    if not (isinstance(code, int) and 0 <= code <= 255):
+        raise MeasureError(f"code out of range: {code!r}")
+    big_u = sum(table["u"][i] for i in range(8) if code >> i & 1)
+    return table["f0_mhz"] / (1.0 + big_u + table["k"] * big_u * big_u)
+
+
+def err_pct(model, ref):
+    """Relative error of model against ref, in percent (signed)."""
+    if not (ref > 0 and math.isfinite(ref) and math.isfinite(model)):
+        raise MeasureError(f"bad reference {ref} or model {model}")
+    return (model / ref - 1.0) * 100.0
+
+
+def worst_err_pct(pairs):
+    """Largest |error| in percent over (model, reference) pairs."""
+    if not pairs:
+        raise MeasureError("no pairs to compare")
+    return max(abs(err_pct(m, r)) for m, r in pairs)
+
+
+def check_codes(found, n=2):
+    """Codes outside the table for the model check: n codes, none in the table, none equal to
+    the found code, spread over the range."""
+    if not (isinstance(found, int) and 0 <= found <= 255):
+        raise MeasureError(f"found code out of range: {found!r}")
+    picks = []
+    for c in (85, 170, 86, 171, 84, 169):
+        if c not in TABLE_CODES and c != found and c not in picks:
+            picks.append(c)
+        if len(picks) == n:
+            break
+    return picks
+
+
+def table_text(table, t_su_us, tau_settle_us, idd0_ua, idd255_ua, duty_pct):
+    """The table file that wien_osc_model reads (+table=FILE), one 'key value' a line."""
+    rows = [("f0_mhz", table["f0_mhz"])]
+    rows += [(f"u{i}", table["u"][i]) for i in range(8)]
+    rows += [("k", table["k"])]
+    rows += [("t_su_us", t_su_us), ("tau_settle_us", tau_settle_us),
+             ("idd0_ua", idd0_ua), ("idd255_ua", idd255_ua), ("duty_pct", duty_pct)]
+    for k, v in rows:
+        if not math.isfinite(v):
+            raise MeasureError(f"table entry {k} not finite")
+    return "".join(f"{k} {v:.9g}\n" for k, v in rows)
+
+
+# ---- clock edges (bench startup) ------------------------------------------------------
+
+def crossings(t, v, vth):
+    """Times where v crosses vth, linearly interpolated: (rising, falling) lists."""
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("waveform too short or columns of unequal length")
+    rise, fall = [], []
+    for i in range(1, len(t)):
+        if not t[i] > t[i - 1]:
+            raise MeasureError(f"time not increasing at sample {i}")
+        a, b = v[i - 1] - vth, v[i] - vth
+        if a < 0 <= b:
+            rise.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+        elif a > 0 >= b:
+            fall.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return rise, fall
+
+
+def first_good_edge(t, v, vth, n_settled=8, per_tol=0.02, duty_lo=0.40, duty_hi=0.60):
+    """The first rising edge of a clock from which every later period lies within per_tol of
+    the settled period (the median of the last n_settled periods) and every later high phase
+    within duty_lo..duty_hi of its period. Returns (t_edge, settled_period)."""
+    rise, fall = crossings(t, v, vth)
+    if len(rise) < n_settled + 2:
+        raise MeasureError(f"only {len(rise)} rising edges: the clock did not settle")
+    per = [rise[i + 1] - rise[i] for i in range(len(rise) - 1)]
+    last = sorted(per[-n_settled:])
+    p_set = 0.5 * (last[(n_settled - 1) // 2] + last[n_settled // 2])
+    good_from = None
+    for i in range(len(per) - 1, -1, -1):
+        # the high phase of period i: the first fall after rise[i]
+        f = next((x for x in fall if x > rise[i]), None)
+        if f is None or f > rise[i + 1]:
+            break
+        d = (f - rise[i]) / per[i]
+        if abs(per[i] / p_set - 1.0) > per_tol or not duty_lo <= d <= duty_hi:
+            break
+        good_from = i
+    if good_from is None or good_from > len(per) - n_settled:
+        raise MeasureError("the clock's last periods are not regular")
+    return rise[good_from], p_set
+
+
+def read_columns(path, ncols):
+    """Rows of floats from an ngspice wrdata file (one time column, wr_singlescale)."""
+    rows = []
+    try:
+        with open(path) as fh:
+            for line in fh:
+                parts = line.split()
+                if not parts:
+                    continue
+                try:
+                    vals = [float(x) for x in parts]
+                except ValueError:
+                    if rows:
+                        raise MeasureError(f"unreadable line in {path}: {line.strip()!r}")
+                    continue          # the header line of names
+                if len(vals) != ncols:
+                    raise MeasureError(f"{path}: {len(vals)} columns, expected {ncols}")
+                rows.append(vals)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}")
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return [list(c) for c in zip(*rows)]

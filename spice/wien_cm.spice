@@ -1,0 +1,51 @@
+* wien_cm: common-mode reference of the Wien oscillator, VCM = 0.60 VDD.
+* Hand-written. An rhigh divider of five equal units (two above VCM, three below), cut at
+* both ends by EN (the held enable, active high); VCM decoupled by cap_cmim. With EN low
+* VCM is held at VSS by an NMOS driven from EN through an inverter, and only leakage flows.
+* The decoupling is split between VSS and a buffered EN, so that EN's edge sets VCM near
+* its final value at once (see below).
+* Budgets (the architecture, section Blocks): <= 1.2 uA at tt, Thevenin R x C <= 2 us at
+* slow_cold; VCM returns the OTA's signal current (RL and the shunt arm), so R_th ~ 240 kohm.
+.subckt wien_cm VDD VSS EN VCM
+* Switches, about 1.7 kohm (PMOS) and 1 kohm (NMOS) on, |Vgs| = VDD: under 0.3 % of the
+* 1 Mohm divider. The ratio error (0.4 Ron_n - 0.6 Ron_p) / R_total is about -0.06 %:
+* the NMOS is kept narrow so that it offsets part of the PMOS's share. The PMOS holds VDD
+* when off: l=0.5u cuts its leakage 10x against minimum length (sg13_lv_pmos, fast_hot).
+XMPS top EN_B VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ EN-cut at the top
+XMNS bot EN   VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ EN-cut at the bottom (Vds = 0 when off)
+* Divider: rhigh units w=0.5u l=62.5u, about 201.7 kohm each at tt (measured on the kit:
+* 3.238 kohm/um at w=0.5u). Top 2 units = 403 kohm, bottom 3 units = 605 kohm:
+* 1.009 Mohm total (1.19 uA at 1.2 V), R_th = 242 kohm. Equal units keep the ratio 3/5.
+XRT1 top t1  VSS rhigh w=0.5u l=62.5u
+XRT2 t1  VCM VSS rhigh w=0.5u l=62.5u
+XRB1 VCM b1  VSS rhigh w=0.5u l=62.5u
+XRB2 b1  b2  VSS rhigh w=0.5u l=62.5u
+XRB3 b2  bot VSS rhigh w=0.5u l=62.5u
+* Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): five
+* cap_cmim units of 25.3u x 25.3u (0.964 pF each), 4.82 pF in all (5.3 pF at wcs),
+* R_th C = 242k x 1.45 x 5.3p = 1.86 us at slow_cold. While disabled both plates of every
+* unit sit at VSS; when EN rises, EN_H lifts the three upper units' plates by VDD and puts
+* VCM at once at 3/5 VDD, the divider's own ratio, so the divider only trims the small rest
+* (parasitics, cmim mismatch) instead of charging 4.8 pF from zero through 242 kohm. At AC,
+* VCM then follows VDD by 3/5 as it does at DC.
+XCL1 VCM VSS  cap_cmim w=25.3u l=25.3u
+XCL2 VCM VSS  cap_cmim w=25.3u l=25.3u
+XCH1 VCM EN_H cap_cmim w=25.3u l=25.3u
+XCH2 VCM EN_H cap_cmim w=25.3u l=25.3u
+XCH3 VCM EN_H cap_cmim w=25.3u l=25.3u
+* EN_H driver: 2.9 pF through about 10 kohm (PMOS) is a 30 ns edge; l=0.5u for the PMOS and
+* minimum length for the NMOS keep the off leakage low (see the EN inverter).
+XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMNL EN_H EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* EN inverter, sized for leakage (it drives two gates): sg13_lv_nmos leaks least at minimum
+* length (1.9 nA/um at fast_hot against 13 nA/um at l=0.5u), sg13_lv_pmos at l=0.5u.
+XMPI EN_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* Hold VCM at VSS while disabled (no floating node); discharges 4.8 pF in well under 1 us.
+XMNH VCM EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* Estimated wire loads (about 0.1 fF/um):
+Cw_enb EN_B VSS 2f   $ inverter to four gates, about 20 um
+Cw_enh EN_H VSS 3f   $ driver to the three upper cmim units
+Cw_top top  VSS 1f   $ switch to the divider
+Cw_bot bot  VSS 1f
+.ends wien_cm
