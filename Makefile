@@ -9,7 +9,8 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending osc bench rtl clean
+.PHONY: test unit signoff pending osc bench rtl logic clean
+LOGIC_DIR ?= build/logic
 
 test: unit signoff pending
 
@@ -32,6 +33,15 @@ bench:
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_calib.vvp rtl/wien_cal.sv model/wien_osc_model.sv model/tb_calib.sv
+
+# the logic's self-checking bench around the model and its reset test (bench logic);
+# prints failures = N and unknowns = N
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -o $(LOGIC_DIR)/tb_logic.vvp rtl/wien_cal.sv model/wien_osc_model.sv model/tb_logic.sv
+	@iverilog -g2012 -o $(LOGIC_DIR)/tb_reset.vvp rtl/wien_cal.sv model/tb_reset.sv
+	@vvp -n $(LOGIC_DIR)/tb_logic.vvp
+	@vvp -n $(LOGIC_DIR)/tb_reset.vvp
 
 clean:
 	rm -rf build

@@ -7,21 +7,23 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-.param code=93
-Vdd vdd 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
+.param code=95
+* Power-up: the supplies ramp from 0 in 1 us (the operating point is the unpowered circuit,
+* which has one solution), the bias reference starts, and EN rises at 6 us.
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vdrv vdrv 0 pwl(0 0 1u {vdd})
+Ven en_s 0 pwl(0 0 6u 0 6.001u {vdd})
 Xb vdd vdrv 0 en_s clk wien_bench code={code}
 * power-up state with EN low: the clock buffer's latch open (gate low); see wien_clkbuf
 .nodeset v(xb.xdut.xbuf.gate)=0
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xb.xdut.sine) v(xb.xdut.vcm)
-tran 2n 55u 0 2n
-let hv = 0.5 * v(vdd)[0]
+tran 2n 61u 0 2n
+let hv = 0.5 * vecmax(v(vdd))
 set h = $&hv
-meas tran ta when v(clk)=$h rise=1 td=30u
-meas tran tb when v(clk)=$h rise=21 td=30u
+meas tran ta when v(clk)=$h rise=1 td=36u
+meas tran tb when v(clk)=$h rise=21 td=36u
 meas tran vhi avg v(clk) from=$&ta to=$&tb
 meas tran vtop max v(clk) from=$&ta to=$&tb
 meas tran smax max v(xb.xdut.sine) from=$&ta to=$&tb

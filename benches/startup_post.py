@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """After bench startup: enable to the first full-swing clock edge, for each code the deck ran.
 
-The deck writes start_c<code>.txt (time, v(clk), v(en), vdd) into $SIGNOFF_DIR. The first
+The deck writes start_c<code> (time, v(clk), v(en), vdd) into $SIGNOFF_DIR. The first
 full-swing clock edge is the first rising CLK edge from which every later period lies within
 2% of the settled period and every high phase within 40-60% of its period (model/measure.py,
 first_good_edge): runts and the slow first cycles of the growing sine don't count.
@@ -23,8 +23,8 @@ def main():
         raise measure.MeasureError("$SIGNOFF_DIR is not set")
     worst = None
     for c in CODES:
-        t, clk, en, vdd = measure.read_columns(os.path.join(d, f"start_c{c}.txt"), 4)
-        half = 0.5 * vdd[0]
+        t, clk, en, vdd = measure.read_columns(os.path.join(d, f"start_c{c}"), 4)
+        half = 0.5 * vdd[-1]
         en_rise, _ = measure.crossings(t, en, half)
         if not en_rise:
             raise measure.MeasureError(f"code {c}: EN never rises")

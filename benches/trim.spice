@@ -1,8 +1,8 @@
 * trim: frequency against code of the whole oscillator (wien_top), at one corner.
 * EN and CODE bits reach wien_top through kit inverters; IBIAS comes from the bench's
-* constant-gm reference; CLK drives a kit inverter. For each code the oscillator starts from
-* EN rising at 0.1 us (the EN kick; the transient has no noise), and the CLK frequency is
-* averaged over the whole periods between the first rising edge after settling and the
+* constant-gm reference; CLK drives a kit inverter. For each code the supply ramps from 0
+* in 1 us, the oscillator starts from EN rising at 6 us (the EN kick; the transient has no
+* noise), and the CLK frequency is averaged over the whole periods between the first rising edge after settling and the
 * last one (16 periods at tt; fewer at slow_cold, where the run is sized by the tt law).
 * Prints f_mhz_<code> per code, f_top_mhz (code 0), f_bottom_mhz (code 255), the carry
 * steps step_<a>_<b>_pct and step_pct, the largest of them.
@@ -10,9 +10,10 @@
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/spice/wien_top.spice
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
-Vdd VDD 0 {vdd}
-* EN: the inverter's input falls at 0.1 us, so EN rises with a real edge
-Ven enb 0 pwl(0 {vdd} 0.1u {vdd} 0.12u 0)
+* supply ramped from 0 in 1 us (the operating point is the unpowered circuit); EN at 6 us
+Vdd VDD 0 pwl(0 0 1u {vdd})
+* EN: the inverter's input falls at 6 us, so EN rises with a real edge
+Ven enb 0 pwl(0 {vdd} 6u {vdd} 6.02u 0)
 XIen en enb VDD 0 sg13g2_inv_1
 Vc0 c0b 0 {vdd*(1-b0)}
 Vc1 c1b 0 {vdd*(1-b1)}
@@ -66,9 +67,9 @@ while k < ncodes
     let i = i + 1
   end
   reset
-  * expected period from the tt law, only to size the run: settle 8 us + 6 periods, then 16
+  * expected period from the tt law, only to size the run: EN at 6 us, settle 8 us + 6 periods, then 16
   let tper = (1 + 0.0069 * code) / 1.65e6
-  let tdel = 8e-6 + 6 * tper
+  let tdel = 14e-6 + 6 * tper
   let tstop = tdel + 17.5 * tper
   tran 2n $&tstop
   meas tran t1 when v(clk)=0.6 rise=1 td=$&tdel

@@ -1,15 +1,16 @@
 * vsens: frequency at the tt 1.000 MHz code at 0.9 and 1.1 times the corner's supply
 * (1.08 and 1.32 V at tt); df_pct = |f(1.1 vdd) - f(0.9 vdd)| / f(vdd) in percent, with f(vdd)
-* from a third run. Each run: 20 CLK periods after 30 us.
+* from a third run. Each run: supplies ramp from 0 in 1 us, EN rises at 6 us, and 20 CLK
+* periods are taken after 36 us.
 .include $ROOT/spice/wien_top.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-.param code=93 vnom={vdd} vs=1.0
-Vdd vdd 0 {vnom*vs}
-Vdrv vdrv 0 {vnom*vs}
-Ven en_s 0 pwl(0 0 1u 0 1.001u {vnom*vs})
+.param code=95 vnom={vdd} vs=1.0
+Vdd vdd 0 pwl(0 0 1u {vnom*vs})
+Vdrv vdrv 0 pwl(0 0 1u {vnom*vs})
+Ven en_s 0 pwl(0 0 6u 0 6.001u {vnom*vs})
 Xb vdd vdrv 0 en_s clk wien_bench code={code}
 * power-up state with EN low: the clock buffer's latch open (gate low); see wien_clkbuf
 .nodeset v(xb.xdut.xbuf.gate)=0
@@ -19,11 +20,11 @@ save v(clk) v(vdd)
 foreach s 0.9 1.1 1.0
   alterparam vs=$s
   reset
-  tran 2n 55u 0 2n
-  let hv = 0.5 * v(vdd)[0]
+  tran 2n 61u 0 2n
+  let hv = 0.5 * vecmax(v(vdd))
   set h = $&hv
-  meas tran ta when v(clk)=$h rise=1 td=30u
-  meas tran tb when v(clk)=$h rise=21 td=30u
+  meas tran ta when v(clk)=$h rise=1 td=36u
+  meas tran tb when v(clk)=$h rise=21 td=36u
   let f = 20e-6 / (tb - ta)
   echo "f_$s""_mhz = $&f"
   if $s = 0.9

@@ -22,7 +22,7 @@ import measure  # noqa: E402
 ROOT = os.getcwd()
 FIGS = ["f_mhz", "idd_ua", "duty_pct", "amp_mv", "t_su_us"]
 N_PER = 20           # periods averaged
-T_SETTLE_US = 30.0   # enable at 1 us, start-up <= 20 us, amplitude settled after that
+T_SETTLE_US = 36.0   # enable at 6 us, start-up <= 20 us, amplitude settled after that
 
 
 def env(name):
@@ -47,11 +47,12 @@ def deck(code, vdd, header, netlist):
 .include {ROOT}/benches/fixture.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply
-Vdd vdd 0 {vdd:.4f}
-Vdrv vdrv 0 {vdd:.4f}
-* EN from a flop: a 1 ns edge at 1 us
-Ven en_s 0 pwl(0 0 1u 0 1.001u {vdd:.4f})
+* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply,
+* ramped from 0 in 1 us (the operating point is the unpowered circuit)
+Vdd vdd 0 pwl(0 0 1u {vdd:.4f})
+Vdrv vdrv 0 pwl(0 0 1u {vdd:.4f})
+* EN from a flop: a 1 ns edge at 6 us, once the bias reference has started
+Ven en_s 0 pwl(0 0 6u 0 6.001u {vdd:.4f})
 Xb vdd vdrv 0 en_s clk wien_bench code={code}
 * power-up state with EN low: the clock buffer's latch open (gate low); see wien_clkbuf
 .nodeset v(xb.xdut.xbuf.gate)=0
@@ -59,7 +60,7 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 set num_threads=1
 save v(clk) v(xb.xdut.sine) vdd#branch
 tran 2n {tstop_us:.3f}u 0 2n
-meas tran tsu when v(clk)={half:.4f} rise=1
+meas tran tsu when v(clk)={half:.4f} rise=1 td=6u
 meas tran ta when v(clk)={half:.4f} rise=1 td={T_SETTLE_US}u
 meas tran tb when v(clk)={half:.4f} rise={N_PER + 1} td={T_SETTLE_US}u
 meas tran vhi avg v(clk) from=$&ta to=$&tb
@@ -70,7 +71,7 @@ let f_mhz = {N_PER}e-6 / (tb - ta)
 let idd_ua = -1e6 * iav
 let duty_pct = 100 * vhi / {vdd:.4f}
 let amp_mv = 500 * (smax - smin)
-let t_su_us = 1e6 * tsu - 1.0
+let t_su_us = 1e6 * tsu - 6.0
 echo "f_mhz = $&f_mhz"
 echo "idd_ua = $&idd_ua"
 echo "duty_pct = $&duty_pct"

@@ -9,13 +9,16 @@
 //
 // The parameters come from one table per corner, made by the command bench calib from
 // transistor transients of wien_top at that corner (codes 0, 2^i and 255), and read from
-// the file named by the plusarg +table=FILE, one "key value" pair a line:
+// the file named by the parameter TABLE or, if that is empty, by the plusarg +table=FILE,
+// one "key value" pair a line (lines starting with # are comments):
 //   f0_mhz u0 .. u7 k t_su_us tau_settle_us idd0_ua idd255_ua duty_pct
 // A missing key or file stops the simulation with an error.
 //
 // Like wien_top, the clock finishes its high phase when en falls, then stays low.
 `timescale 1ns/1ps
-module wien_osc_model (
+module wien_osc_model #(
+    parameter TABLE = ""
+) (
     input  logic       en,
     input  logic [7:0] code,
     output logic       clk,
@@ -35,11 +38,14 @@ module wien_osc_model (
     initial begin : read_table
         reg [8*1024-1:0] fname;
         reg [8*16-1:0] key;
+        reg [8*256-1:0] line;
         int fd, n, seen;
         real val;
         seen = 0;
-        if (!$value$plusargs("table=%s", fname)) begin
-            $display("wien_osc_model: ERROR no +table=FILE given");
+        if (TABLE != "") begin
+            fname = TABLE;
+        end else if (!$value$plusargs("table=%s", fname)) begin
+            $display("wien_osc_model: ERROR no TABLE and no +table=FILE given");
             $fatal(1);
         end
         fd = $fopen(fname, "r");
@@ -48,30 +54,36 @@ module wien_osc_model (
             $fatal(1);
         end
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%s %f\n", key, val);
-            if (n == 2) begin
-                if (key == "f0_mhz")            begin f0_mhz = val;        seen |= 1 << 0;  end
-                else if (key == "u0")           begin u[0] = val;          seen |= 1 << 1;  end
-                else if (key == "u1")           begin u[1] = val;          seen |= 1 << 2;  end
-                else if (key == "u2")           begin u[2] = val;          seen |= 1 << 3;  end
-                else if (key == "u3")           begin u[3] = val;          seen |= 1 << 4;  end
-                else if (key == "u4")           begin u[4] = val;          seen |= 1 << 5;  end
-                else if (key == "u5")           begin u[5] = val;          seen |= 1 << 6;  end
-                else if (key == "u6")           begin u[6] = val;          seen |= 1 << 7;  end
-                else if (key == "u7")           begin u[7] = val;          seen |= 1 << 8;  end
-                else if (key == "k")            begin k = val;             seen |= 1 << 14; end
-                else if (key == "t_su_us")      begin t_su_us = val;       seen |= 1 << 9;  end
-                else if (key == "tau_settle_us")begin tau_settle_us = val; seen |= 1 << 10; end
-                else if (key == "idd0_ua")      begin idd0_ua = val;       seen |= 1 << 11; end
-                else if (key == "idd255_ua")    begin idd255_ua = val;     seen |= 1 << 12; end
-                else if (key == "duty_pct")     begin duty_pct = val;      seen |= 1 << 13; end
-                else begin
-                    $display("wien_osc_model: ERROR unknown key %0s in %0s", key, fname);
-                    $fatal(1);
+            line = "";
+            n = $fgets(line, fd);
+            if (n > 0 && line[8*(n-1) +: 8] != "#") begin
+                n = $sscanf(line, "%s %f", key, val);
+                if (n != 2) begin
+                    if ($sscanf(line, "%s", key) > 0) begin
+                        $display("wien_osc_model: ERROR unreadable line in %0s", fname);
+                        $fatal(1);
+                    end
+                end else begin
+                    if (key == "f0_mhz")            begin f0_mhz = val;        seen |= 1 << 0;  end
+                    else if (key == "u0")           begin u[0] = val;          seen |= 1 << 1;  end
+                    else if (key == "u1")           begin u[1] = val;          seen |= 1 << 2;  end
+                    else if (key == "u2")           begin u[2] = val;          seen |= 1 << 3;  end
+                    else if (key == "u3")           begin u[3] = val;          seen |= 1 << 4;  end
+                    else if (key == "u4")           begin u[4] = val;          seen |= 1 << 5;  end
+                    else if (key == "u5")           begin u[5] = val;          seen |= 1 << 6;  end
+                    else if (key == "u6")           begin u[6] = val;          seen |= 1 << 7;  end
+                    else if (key == "u7")           begin u[7] = val;          seen |= 1 << 8;  end
+                    else if (key == "k")            begin k = val;             seen |= 1 << 14; end
+                    else if (key == "t_su_us")      begin t_su_us = val;       seen |= 1 << 9;  end
+                    else if (key == "tau_settle_us")begin tau_settle_us = val; seen |= 1 << 10; end
+                    else if (key == "idd0_ua")      begin idd0_ua = val;       seen |= 1 << 11; end
+                    else if (key == "idd255_ua")    begin idd255_ua = val;     seen |= 1 << 12; end
+                    else if (key == "duty_pct")     begin duty_pct = val;      seen |= 1 << 13; end
+                    else begin
+                        $display("wien_osc_model: ERROR unknown key %0s in %0s", key, fname);
+                        $fatal(1);
+                    end
                 end
-            end else if (n > 0 || !$feof(fd)) begin
-                $display("wien_osc_model: ERROR unreadable line in %0s", fname);
-                $fatal(1);
             end
         end
         $fclose(fd);

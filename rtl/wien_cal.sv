@@ -29,7 +29,8 @@
 //
 // fail is set when the final code's count is more than 2% off the target or zero (for a
 // final code of 0, from the count of the last trial, code 1, which lies one step below), when
-// the qualification window reads outside 11..86 counts eight times in a row, or when the
+// the qualification window reads outside 11..86 counts eight times in a row, when any
+// 16-period window counts fewer than 16 x 11 cycles (the oscillator stopped), or when the
 // clk_osc-side watchdog sees no reference edge for 4 x 86 oscillator cycles.
 //
 // rst_n: asynchronous assert, synchronised release in each domain. en: synchronised into
@@ -41,7 +42,7 @@
 // the fail check.
 
 module wien_cal #(
-    parameter logic [7:0]  RESET_CODE = 8'd93,   // the tt 1.000 MHz code (bench calib at tt)
+    parameter logic [7:0]  RESET_CODE = 8'd95,   // the tt 1.000 MHz code (bench calib at tt)
     parameter int unsigned TARGET     = 488,     // 1.000 MHz x 16 / 32768 Hz
     parameter int unsigned TOL        = 10,      // 2% of 488, rounded up
     parameter int unsigned QMIN       = 11,      // 0.36 MHz over one reference period
@@ -163,6 +164,8 @@ module wien_cal #(
                         end
                         state <= S_SETTLE;
                     end else begin
+                        // a window far below any legal count: the oscillator stopped
+                        if (cnt < 11'(16 * QMIN)) fail_ref <= 1'b1;
                         if (keep) begin
                             found    <= trial;
                             kept_cnt <= cnt;

@@ -23,7 +23,7 @@ schematic (no block is drawn yet) unless a line says model.
 
 ### wien_cm, wien_bias and the bench's reference
 
-From the benches iref_start, cm and bias and scratch decks of single devices, at tt,
+From the benches iref_start, cm and bias and trial decks of single devices, at tt,
 slow_cold and fast_hot, schematic.
 
 - iref_cgm, supply sensitivity. First cut (plain beta multiplier, NMOS pair w=5u l=1u):
@@ -56,3 +56,96 @@ slow_cold and fast_hot, schematic.
   in the diode (Vds 0.31 V) at tt, +24 % (0.354/0.277 slow_cold, 1.000/0.834 fast_hot):
   drain-induced barrier lowering of sg13_lv_nmos. Mirrors from NBIAS should see drains near
   the diode's Vgs or count that ratio.
+
+### wien_core
+
+From the benches ota and trim and trial AC and transient decks of the core with one part
+idealised at a time, at tt (and the ota bench at slow_cold and fast_hot), schematic.
+
+1. Off plates at the series arm's middle node (a) cut the range and the loop gain.
+   First cut had the series arm's switches on the X side, so each off bit hung its
+   capacitor-in-series-with-plate-parasitic from node a to VSS (about 40 fF in all): f(0)
+   was 1.48 MHz instead of about 1.7, and the loop gain at code 0 fell 8 % below code 255.
+   Fix: series arm switches on the a side, so off plates hang on X, where the shunt arm's
+   fixed part makes up for them (f(0) rose 12 % at the same capacitors).
+
+2. Bits weighed 10-25 % under their drawn capacitance. Off bits still add C_bit in series
+   with the plate parasitic, and the parasitic share falls with bit size, so bit 0 weighed
+   about 0.92 of its drawn value and bit 7 about 0.79. Fix: each bit's MIM size set from
+   the loop's zero-phase frequency at codes 0, 2^i - 1, 2^i (ota bench, tt), carry steps
+   about 0.69 % (sizes in spice/gen_arms.py).
+
+3. The trim range was compressed by 2.6 % at tt (f(255) high), so f(0)/f(255) stalled at
+   2.72 with every carry step at 0.69 %. Cause (found by AC runs with parts idealised):
+   VCM is not AC ground; the OTA's signal current returns through wien_cm (about 240 kohm
+   || 4.8 pF), so VCM moves by about 0.2 of the sine; with the OTA's output conductance to
+   the rails (about 1.8 uS: 550 kohm, measured) that gives a frequency-dependent error,
+   larger at low frequency. An ideal VCCS from VCM: no compression; an ideal VCCS from
+   ground plus 550 kohm to ground: the same compression; a 1 uF VCM: none. A slower PMOS
+   mirror (6u/4u) makes it much worse (-6 %); longer pair and mirror (lower output
+   conductance) helped little. Fix: the shunt arm's fixed capacitance goes from X to VSS
+   instead of VCM (its VCM-motion current has the other sign): compression 1.4 %, ratio
+   2.755 in AC at 0.69 % steps. It costs about 7 % of loop gain. Real fixes for later: a
+   stiffer VCM (lower R_th in wien_cm, within F12) or a higher R (less signal current).
+
+4. Loop gain at fast_hot fell to 1.199 with M = 6 (tt 1.33) once the shunt arm's fixed
+   part went to VSS. M = 7 gives 1.45 at tt but compresses the range further (2.0 %);
+   widening the pair to 24u/1u gained only 1.5 %. Fix: shunt arm's fixed part made smaller
+   (3 x 7.27 um instead of 3 x 7.8 um) with the series arm's fixed part larger, which raised
+   beta: loop gain 1.40 tt, 1.27 fast_hot, 1.45 slow_cold. The OTA's output resistance
+   (550 kohm) costs about 20 % of the gain A = Gm |RL || Zin || ro|.
+
+6. The transient runs below the AC zero-phase frequency by 0.1-1.2 % and its range is
+   smaller than AC's by up to 0.7 % (2.713 against 2.730), more so at higher loop gain
+   (larger amplitude, 0.31 V peak at tt). The AC tuning aims its carry steps at 0.67 % so
+   the transient's stay under 0.70 %.
+
+5. Trim bench sized its measuring window from the tt law and found no 17th edge at
+   slow_cold (1.08 MHz at code 0). Fix: the bench counts whole periods between the first
+   edge after settling and the last one (meas rise=LAST).
+
+7. Open: trim_bottom. Final tt transient: f_top 1.653 MHz, f_bottom 0.615 MHz,
+   step_pct 0.685 % (ratio 2.69; 2.75 needed). Root cause is item 3 (VCM's motion with the
+   OTA's rail-referenced output): with the 0.7 % step cap the range cannot reach 2.75 while
+   1.4-2 % of it is compressed. Candidate fixes, not tried: a stiffer VCM (lower Thevenin
+   resistance in wien_cm at the same RC), a higher R (less signal current through VCM,
+   with M lowered to keep the gain), or an OTA output with less conductance to the rails.
+
+8. Transient at slow_cold, code 96, failed its operating point ("trouble with node en",
+   gmin and source stepping failed) although codes 0 and 255 started there. Not chased.
+
+### wien_comp and wien_clkbuf
+
+From the benches comp and clkgate and trial decks (a mismatch deck of the comparator with
+an ideal vcm for its offset), at tt, slow_cold and fast_hot, schematic.
+
+1. Hysteresis far below the hand estimate. alpha = 1.33 (cross PMOS 0.8u vs diode 0.6u)
+   gave 6.7 mV total at tt (hand: +-n Ut ln(alpha) = 20 mV). Cause: the trip rule
+   i1/i2 = alpha holds, but the pair is not deep in weak inversion and the tail node moves,
+   so Vid at i1/i2 = alpha is smaller than n Ut ln(alpha). Fix: alpha from simulation:
+   1.67 (1.0u vs 0.6u) with the tail at 1 uA gives 13.4 mV (tt, comp bench), 12.5 slow_cold,
+   13.3 fast_hot; 16.8 mV mean (sigma 1.1) with an ideal vcm in the trial mismatch deck.
+2. Stage-1 delay 53-66 ns with a 0.5 uA tail. Cause: nodes a/b carry about 40 fF (three
+   PMOS gates of 1.5u length, the 5u pair drain) against 0.5 uA. Fix: tail = two repeated
+   unit copies (1 uA); delay 44 ns, rise/fall skew < 1.5 ns at all three corners.
+3. Operating point in a held state at slow_cold: with INP > INN at t = 0 the op settled at
+   gate = 1, ENH = 1, comparator running with OUT high while EN was low (idd 2 uA, OUT 1.08 V
+   until the sine fell). Cause: the loop latch(holds while IN high) -> ENH -> comparator
+   enabled -> IN high is a second stable state whenever INP > INN. Fix in the bench: the
+   sine starts falling (phase 180), so the op is unique. Open in the design: a dead
+   oscillator with SINE above vcm at power-up, or any bench whose op has SINE > vcm, can
+   keep ENH high with EN low (open; listed).
+4. idd_off at slow_cold/fast_hot reads 11-14 nA: not leakage but the displacement current
+   of the sine through the pair's gate capacitance (16 fF x 1.26 V/us = 20 nA peak).
+5. Comparator bench with the real bias/cm/reference failed its operating point at slow_cold
+   ("Transient op failed, timestep too small"). Cause: the same held-state loop (note 3)
+   gives the op two candidate solutions. Fix: `.nodeset v(xbuf.gate)=0` in the bench (the
+   power-up state with EN low); with it, and also with uic, slow_cold runs.
+6. Whole-IP runs (two wien_top instances, tran 2n 22u with max step 5n) stopped with
+   "Timestep too small ... timestep = 6.25e-21" at a comparator edge, the node named each
+   time a different one (the comparator's OUT, a kit inverter's output in the bench);
+   moving the comparator's output inverter to l=0.13u only moved the failure elsewhere.
+   Cause: not found (numerical, kit MOS models at a fast edge). Workaround: max step 2 ns
+   (tran 2n 40u 0 2n ran clean at all three corners, twice).
+7. enh_low_after_ns can come out about 0.1 ns negative-adjacent: gate, CLK and ENH all fall
+   within 0.3 ns of IN's fall; the last-CLK-fall measure looks up to ENH's fall + 2 ns.
