@@ -16,11 +16,12 @@
 * from the constant-gm reference), EN from a kit flop of the microcontroller: EN is held low
 * until 1 us, then the flop clears it on the first rising CLK edge after 20 us (case 3) or
 * on the first falling CLK edge (case 4, the flop clocked by CLK inverted); its reset sets
-* EN again at 26 us. Prints, per case: en_fall_in_high_ns (EN fall after the last CLK rise),
+* EN again at 26.25 us. Prints, per case: en_fall_in_high_ns (EN fall after the last CLK rise),
 * prev_high_ns and last_high_ns (the last two CLK pulses before ENH falls: equal),
-* enh_low_after_ns, clk_pulses_after (0), restart_us (EN rise at 26 us to the first CLK
+* enh_low_after_ns, clk_pulses_after (0), restart_us (EN rise at 26.25 us to the first CLK
 * edge reaching 90 % of VDD), min_high_after_ns (narrowest CLK pulse after the restart) and
-* runts (CLK rising edges that pass 10 % of VDD but not 90 %, over the whole run: 0).
+* runts (CLK rising edges that pass 10 % of VDD but not 90 %, from 1 us, once the supplies
+* are up, to the end of the run: 0).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/wien_top.spice
 .include $ROOT/benches/iref_cgm.spice
@@ -28,9 +29,10 @@
 .option method=gear reltol=1e-4
 * the held enables start low, as at power-up with EN low
 .nodeset v(xt3.xdut.xbuf.gate)=0 v(xt4.xdut.xbuf.gate)=0
-Vdd  vdd  0 {vdd}
-V1   vdd1 0 {vdd}
-V2   vdd2 0 {vdd}
+* supplies ramp from 0 in 0.5 us: the operating point is the unpowered circuit
+Vdd  vdd  0 pwl(0 0 0.5u {vdd})
+V1   vdd1 0 pwl(0 0 0.5u {vdd})
+V2   vdd2 0 pwl(0 0 0.5u {vdd})
 Vin  in0 0 pulse({vdd} 0 1u 1n 1n 0.499u 1u)
 Xi   in in0 vdd 0 sg13g2_inv_1
 Ve1  e10 0 pwl(0 {vdd} 2.75u {vdd} 2.751u 0 5.02u 0 5.021u {vdd} 8.75u {vdd} 8.751u 0)
@@ -52,10 +54,12 @@ Xb4  yb4 clk2 vdd 0 sg13g2_inv_1
 Cb   clk2 0 20f
 Ceb  enh2 0 25f
 * the whole IP, EN from a flop of the microcontroller (cases 3 and 4)
-Vdrv vdrv 0 {vdd}
+Vdrv vdrv 0 pwl(0 0 0.5u {vdd})
 Voff off 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vreq req 0 pwl(0 0 20u 0 20.001u {vdd})
-Vrst rstb 0 pwl(0 0 0.5u 0 0.501u {vdd} 26u {vdd} 26.001u 0 26.2u 0 26.201u {vdd})
+* the reset pulse sits between the 1 MHz square's edges (coincident edges stalled the
+* time step at slow_cold)
+Vrst rstb 0 pwl(0 0 0.5u 0 0.501u {vdd} 26.25u {vdd} 26.251u 0 26.45u 0 26.451u {vdd})
 Xf3  q3 qn3 clk3 req rstb vdrv 0 sg13g2_dfrbp_1
 Xn3  ens3 q3 off vdrv 0 sg13g2_nor2_1
 Xt3  vdd vdrv 0 ens3 clk3 wien_bench code=128
@@ -69,7 +73,7 @@ save v(vdd) v(in) v(en1) v(en2) v(clk1) v(clk2) v(enh1) v(enh2) i(v1) v(clk3) v(
 * maximum step 2 ns: with 5 ns, whole-IP runs stopped at a comparator edge with
 * 'timestep too small'
 tran 0.2n 45u 0 2n
-let h = v(vdd)[0]/2
+let h = vecmax(v(vdd))/2
 * rising CLK edges of one case, counted between two times (sample by sample)
 let tv = time
 let n = length(tv)
@@ -127,8 +131,8 @@ foreach k 1 2
   echo "first_high_ns_$k = $&first_high_ns"
   echo "first_delay_ns_$k = $&first_delay_ns"
 end
-let lo = v(vdd)[0]*0.1
-let hi = v(vdd)[0]*0.9
+let lo = vecmax(v(vdd))*0.1
+let hi = vecmax(v(vdd))*0.9
 foreach k 3 4
   if $k = 3
     let ck = v(clk3)
@@ -180,14 +184,17 @@ foreach k 3 4
         end
       end
     end
-    if ck[i] > lo
-      if ck[i-1] <= lo
-        let n10 = n10 + 1
+    * runts are counted once the supplies are up (from 1 us; they ramp until 0.5 us)
+    if tv[i] > 1u
+      if ck[i] > lo
+        if ck[i-1] <= lo
+          let n10 = n10 + 1
+        end
       end
-    end
-    if ck[i] > hi
-      if ck[i-1] <= hi
-        let n90 = n90 + 1
+      if ck[i] > hi
+        if ck[i-1] <= hi
+          let n90 = n90 + 1
+        end
       end
     end
     let i = i + 1

@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-.param code=95 vnom={vdd} vs=1.0
+.param code=96 vnom={vdd} vs=1.0
 Vdd vdd 0 pwl(0 0 1u {vnom*vs})
 Vdrv vdrv 0 pwl(0 0 1u {vnom*vs})
 Ven en_s 0 pwl(0 0 6u 0 6.001u {vnom*vs})
@@ -25,8 +25,7 @@ foreach s 0.9 1.1 1.0
   set h = $&hv
   meas tran ta when v(clk)=$h rise=1 td=36u
   meas tran tb when v(clk)=$h rise=21 td=36u
-  let f = 20e-6 / (tb - ta)
-  echo "f_$s""_mhz = $&f"
+  let f = 20 / (tb - ta) / 1e6
   if $s = 0.9
     set flo = $&f
   end
@@ -37,6 +36,9 @@ foreach s 0.9 1.1 1.0
     set fnom = $&f
   end
 end
+echo "f_lo_mhz = $flo"
+echo "f_hi_mhz = $fhi"
+echo "f_nom_mhz = $fnom"
 let df_pct = 100 * abs($fhi - $flo) / $fnom
 echo "df_pct = $&df_pct"
 .endc

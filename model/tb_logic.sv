@@ -21,7 +21,6 @@ module lcase #(
     output int nfail
 );
     localparam real T_REF_NS = 1.0e9 / 32768.0;
-    localparam logic [7:0] RESET_CODE = 8'd95;
 
     logic clk_ref = 1'b0, rst_n, en, en_osc, clk_osc, done, fail;
     logic [7:0] code;
@@ -88,7 +87,7 @@ module lcase #(
             #(EN_OFF_US * 1000.0 / 2.0);
             // en low for three periods or more reaches the logic through its synchroniser
             if (EN_OFF_US * 1000.0 >= 3.0 * T_REF_NS)
-                check(done === 1'b0 && fail === 1'b0 && code === RESET_CODE,
+                check(done === 1'b0 && fail === 1'b0 && code === cal.RESET_CODE,
                       "outputs not at reset while en is low");
             #(EN_OFF_US * 1000.0 / 2.0);
             en = 1'b1;

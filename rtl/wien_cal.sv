@@ -42,7 +42,7 @@
 // the fail check.
 
 module wien_cal #(
-    parameter logic [7:0]  RESET_CODE = 8'd95,   // the tt 1.000 MHz code (bench calib at tt)
+    parameter logic [7:0]  RESET_CODE = 8'd96,   // the tt 1.000 MHz code (bench calib at tt)
     parameter int unsigned TARGET     = 488,     // 1.000 MHz x 16 / 32768 Hz
     parameter int unsigned TOL        = 10,      // 2% of 488, rounded up
     parameter int unsigned QMIN       = 11,      // 0.36 MHz over one reference period

@@ -1,0 +1,21 @@
+# The calibration logic wien_cal through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2).
+# Run by flow/run.sh (bench flow); paths come from it.
+export DESIGN_NAME     = wien_cal
+export DESIGN_NICKNAME = wien_cal
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(WIEN_ROOT)/rtl/wien_cal.sv
+export SDC_FILE           = $(WIEN_ROOT)/flow/wien_cal.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# slow and fast Liberty corners, both repaired by the flow
+export CORNERS = slow fast
+
+# a small block: about 150 cells
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.60
+export TNS_END_PERCENT  = 100
+export HOLD_SLACK_MARGIN = 0.05
+
+# the clock tree: Liberty's fanout limit of 8 binds it on this kit
+export CTS_CLUSTER_SIZE = 8

@@ -1,0 +1,17 @@
+# Constraints of the calibration logic (the architecture, section Calibration logic:
+# 100 ns clock, 30.518 us reference, slow and fast corners, 5% derate).
+create_clock -name clk_osc -period 100    [get_ports clk_osc]
+create_clock -name clk_ref -period 30518  [get_ports clk_ref]
+# The two clocks are unrelated: the window crosses by a two-flop synchroniser, the count is
+# read one reference period after it has stopped, and the counter's clear is a flop output.
+set_clock_groups -asynchronous -group {clk_osc} -group {clk_ref}
+set_clock_uncertainty -setup 0.5 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+# rst_n and en are asynchronous inputs, synchronised inside; the outputs are read by the
+# microcontroller in the reference domain.
+set_input_delay  5 -clock clk_ref [get_ports {rst_n en}]
+set_output_delay 5 -clock clk_ref [get_ports {code[*] done fail}]
+set_load 0.01 [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {rst_n en}]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

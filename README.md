@@ -17,7 +17,33 @@ search that counts its cycles against the die's 32.768 kHz crystal clock.
                                                                 code[7:0] done fail
 ```
 
-RESULTS_TABLE
+Results (`signoff run signoff/wien.toml`, this revision; schematic: every block at
+transistor level with estimated wire loads, the core not drawn yet; "model" where marked).
+Worst over the corners the row names (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff
+1.32 V 85 C bcs):
+
+| row | figure | limit | where | state |
+|---|---|---|---|---|
+| main_tt: trimmed frequency at tt | 1.0007 MHz (code 96) | 0.98-1.02 | tt | met, schematic |
+| f_cal: frequency at the code found | 1.0022 MHz | 0.98-1.02 | fast_hot | met, schematic |
+| startup: EN to the first full-swing edge | 1.56 us | <= 20 us | fast_hot | met, schematic |
+| idd: supply current, reference included | 7.59 uA | <= 12 uA | tt | met, schematic |
+| duty at the code found | 48.4% | 40-60% | tt | met, schematic |
+| duty_mc: 20 mismatch samples at code 96 | 47.1% | 40-60% | tt | met, schematic |
+| cal_model_f: landing on the model | 1.0017 MHz | 0.988-1.012 | slow_cold | met, model |
+| cal_model_time: reset to done | 4.561 ms | <= 5 ms | all | met, model |
+| model_agree: model against transistors | 0.19% | <= 0.6% | slow_cold | met, model and schematic |
+| trim_top: f at code 0 | 1.653 MHz | >= 1.65 | tt | met, schematic |
+| trim_bottom: f at code 255 | 0.615 MHz | <= 0.60 | tt | **missed** (pending), schematic |
+| trim_step: largest step | 0.685% | <= 0.7% | tt | met, schematic |
+| ota_gain | 4.28 | >= 3.6 | fast_hot | met, schematic |
+| loop_gain | 1.27 | >= 1.2 | fast_hot | met, schematic |
+| logic_bench: failed checks | 0 | 0 | Icarus | met |
+| logic_reset: unknown bits after reset | 0 | 0 | Icarus | met |
+| flow_drc: routing violations | 0 | 0 | OpenROAD | met |
+| flow_setup / flow_hold: worst slack, 5% derate | 97.46 / 0.068 ns | >= 0 | slow, fast | met |
+| thd (stretch) | 15.8% | <= 5% | tt | missed, schematic |
+| vsens (stretch) | 1.45% | <= 1% | tt | missed, schematic |
 
 Run the oscillator at typical (the calibration logic trims the model, then the transistors
 run at the code found; prints the trimmed frequency f_cal_mhz and the supply current idd_ua):
@@ -32,7 +58,8 @@ open items):
 ## Tools it needs
 
 `signoff` (the project's sign-off command: `signoff help`), ngspice, Icarus Verilog, Python 3,
-GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one line: only
+GNU make, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2
+kit under `$PDK_ROOT`. `signoff run` ends with one line: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
@@ -44,6 +71,12 @@ signoff/pending with its reason.
 | rtl/wien_cal.sv | the calibration logic (successive approximation; its search-time ledger is in its header) |
 | model/ | wien_osc_model.sv (real-number model), tb_calib.sv, calib.py (the command bench calib), measure.py |
 | benches/ | ngspice decks: calib's fixture, startup, clock, trim, ota, vsens, passives, block benches (comp, clkgate, cm, bias, iref_start) and the bench's constant-gm reference iref_cgm |
+| flow/ | the calibration logic through the kit's stock OpenROAD flow: config.mk, SDC, run.sh (bench flow), report.tcl (slack at the slow and fast corners) |
 | signoff/ | wien.toml (benches and own rows), wien.limits.toml (the locked limits, unchanged), pending |
 | docs/ | datasheet.md, design-notes.md (design failures, causes and fixes), review.md (the review table) |
-| tests/ | unit tests of the project's own measurement code |
+| tests/ | unit tests of the project's own measurement code (test_measure.py), own inputs (cases/: model tables of the logic bench), planted faults (faults/) |
+
+Block benches that no row reads (comp, cm, bias, iref_start, passives) run one at a time:
+`make bench B=cm CORNER=slow_cold`. The design notes (docs/design-notes.md) hold each design
+failure met, with its cause and fix; docs/review.md maps each finding of the design review to
+the bench, row or test that covers it.

@@ -149,3 +149,42 @@ an ideal vcm for its offset), at tt, slow_cold and fast_hot, schematic.
    (tran 2n 40u 0 2n ran clean at all three corners, twice).
 7. enh_low_after_ns can come out about 0.1 ns negative-adjacent: gate, CLK and ENH all fall
    within 0.3 ns of IN's fall; the last-CLK-fall measure looks up to ENH's fall + 2 ns.
+
+### Whole oscillator, model and calibration logic
+
+From the benches calib, startup, clock, clkgate and logic, at the corners named, schematic
+(model where marked).
+
+1. The model missed model_agree: 0.634% at tt (code 170), with f(code) = f0 / (1 + sum b_i
+   w_i) and w_i from the runs at codes 0 and 2^i. Cause: the period grows less than linearly
+   with the switched capacitance: the sum of the single-bit shares overstated 1/f at code
+   255 by 1.8% (the same compression that sets the trim range, see wien_core item 3). Fix: a
+   curvature term, f = f0 / (1 + U + k U^2) with U = sum b_i u_i, k fitted on code 255,
+   which the runs already held; model_agree is now 0.04-0.19% (calib, three corners).
+2. calib and startup stopped at slow_cold: the operating point failed ("timestep too small;
+   trouble with node xb.xref.ng", the bench reference's beta multiplier), in runs that
+   started with the supplies at full value. Cause: the reference's two states and the
+   clock buffer's held state give the operating point more than one solution. Fix: every
+   whole-IP bench ramps the supplies from 0 in 1 us (0.5 us in clkgate), so the operating
+   point is the unpowered circuit, and raises EN at 6 us, after the reference has started.
+3. clkgate stalled at slow_cold ("timestep too small" at the clock buffer's latch node at
+   26.0 us) once its supplies ramped. Cause: the flop's reset pulse and the 1 MHz square's
+   edge fell on the same instant. Fix: the reset pulse moved to 26.25 us, between edges.
+4. The first rising CLK edge came 0.38 us after EN at tt, before the sine had settled: the
+   comparator toggles on the bias and vcm start-up. A "first edge" figure would have passed
+   any design. Fix: bench startup takes the first rising edge from which every period lies
+   within 2% of the settled one and every high phase within 40-60% of its period
+   (benches/startup_post.py, tested in tests/test_measure.py).
+5. The model's table path was cut to 64 characters in the Icarus run of calib, and the
+   model stopped ("cannot open table"). Fix: a 1024-character path.
+6. The calibration logic kept a wrong code with fail low when the oscillator stopped in the
+   middle of the search: later trials counted zero and were dropped, and the fail check
+   read the count of the last kept trial (found by reading the logic while writing the
+   logic bench's case osc_stops; not simulated before the fix). Fix: any 16-period window
+   under 16 x 11 counts sets fail; the case osc_stops passes with it.
+7. clkgate counted one runt on CLK at slow_cold in both whole-IP cases once its supplies
+   ramped from 0: CLK rises to 0.14 V at 0.27 us, while VDD passes 0.5 V (a trial copy of the
+   bench that wrote CLK out). Cause: the count used 10% of the final VDD over the whole run,
+   ramp included; 0.14 V is a quarter of the supply at that instant, below any gate's
+   threshold. Fix: runts are counted from 1 us, once the supplies are up. The glitch itself
+   stays a fact of power-up with EN low at slow_cold.
