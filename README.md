@@ -17,20 +17,21 @@ search that counts its cycles against the die's 32.768 kHz crystal clock.
                                                                 code[7:0] done fail
 ```
 
-Results (`signoff run signoff/wien.toml`, this revision; schematic: every block at
-transistor level with estimated wire loads, the core not drawn yet; "model" where marked).
+Results (`signoff run signoff/wien.toml` in `.ci/run` on a fresh clone of this revision,
+23 min 37 s on 8 cores; it ended SIGNOFF OPEN, with trim_bottom open; schematic: every block
+at transistor level with estimated wire loads, the core not drawn yet; "model" where marked).
 Worst over the corners the row names (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff
 1.32 V 85 C bcs):
 
 | row | figure | limit | where | state |
 |---|---|---|---|---|
-| main_tt: trimmed frequency at tt | 1.0007 MHz (code 96) | 0.98-1.02 | tt | met, schematic |
-| f_cal: frequency at the code found | 1.0022 MHz | 0.98-1.02 | fast_hot | met, schematic |
+| main_tt: trimmed frequency at tt | 1.0051 MHz (code 95) | 0.98-1.02 | tt | met, schematic |
+| f_cal: frequency at the code found | 1.0051 MHz (1.0017-1.0051) | 0.98-1.02 | tt | met, schematic |
 | startup: EN to the first full-swing edge | 1.56 us | <= 20 us | fast_hot | met, schematic |
 | idd: supply current, reference included | 7.59 uA | <= 12 uA | tt | met, schematic |
 | duty at the code found | 48.4% | 40-60% | tt | met, schematic |
 | duty_mc: 20 mismatch samples at code 96 | 47.1% | 40-60% | tt | met, schematic |
-| cal_model_f: landing on the model | 1.0017 MHz | 0.988-1.012 | slow_cold | met, model |
+| cal_model_f: landing on the model | 1.0052 MHz (1.0016-1.0052) | 0.988-1.012 | tt | met, model |
 | cal_model_time: reset to done | 4.561 ms | <= 5 ms | all | met, model |
 | model_agree: model against transistors | 0.19% | <= 0.6% | slow_cold | met, model and schematic |
 | trim_top: f at code 0 | 1.653 MHz | >= 1.65 | tt | met, schematic |
@@ -41,9 +42,9 @@ Worst over the corners the row names (tt; slow_cold = ss 1.08 V -40 C wcs; fast_
 | logic_bench: failed checks | 0 | 0 | Icarus | met |
 | logic_reset: unknown bits after reset | 0 | 0 | Icarus | met |
 | flow_drc: routing violations | 0 | 0 | OpenROAD | met |
-| flow_setup / flow_hold: worst slack, 5% derate | 97.46 / 0.068 ns | >= 0 | slow, fast | met |
+| flow_setup / flow_hold: worst slack, 5% derate | 97.67 / 0.072 ns | >= 0 | slow, fast | met |
 | thd (stretch) | 15.8% | <= 5% | tt | missed, schematic |
-| vsens (stretch) | 1.45% | <= 1% | tt | missed, schematic |
+| vsens (stretch) | 1.44% | <= 1% | tt | missed, schematic |
 
 Run the oscillator at typical (the calibration logic trims the model, then the transistors
 run at the code found; prints the trimmed frequency f_cal_mhz and the supply current idd_ua):

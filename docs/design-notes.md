@@ -17,7 +17,9 @@ schematic (no block is drawn yet) unless a line says model.
   of one core (21 runs, nominal and 20 mismatch samples, took 2 min 54 s on 8 cores,
   15.7 core-minutes). This sets the CI budget: about 90 such transients a run (calib 3 x 13,
   clock 21, trim 16, startup 9, vsens 3) is about 70 core-minutes, near 10 minutes on
-  8 cores if the benches spread over the cores.
+  8 cores if the benches spread over the cores. Measured: `.ci/run` on a fresh clone took
+  23 min 37 s on 8 cores (with a second job of two ngspice runs beside it); bench trim, 16
+  transients in one deck at tt, is the longest path (about 20 minutes under that load).
 
 ## Failures, causes and fixes
 
