@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out wien_rc, the lead-lag network of wien_core: R1, R2, RL and the two
+"""Types out wien_rc, the Wien (lead-lag) network of wien_core: R1, R2, RL and the two
 binary-weighted 8-bit cap_cmim arms with their transmission gates and per-bit inverters.
 It rewrites the part of spice/wien_core.spice between the two 'gen_arms.py' marker lines.
 
