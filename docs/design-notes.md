@@ -97,24 +97,27 @@ idealised at a time, at tt (and the ota bench at slow_cold and fast_hot), schema
    beta: loop gain 1.40 tt, 1.27 fast_hot, 1.45 slow_cold. The OTA's output resistance
    (550 kohm) costs about 20 % of the gain A = Gm |RL || Zin || ro|.
 
-6. The transient runs below the AC zero-phase frequency by 0.1-1.2 % and its range is
+5. The transient runs below the AC zero-phase frequency by 0.1-1.2 % and its range is
    smaller than AC's by up to 0.7 % (2.713 against 2.730), more so at higher loop gain
    (larger amplitude, 0.31 V peak at tt). The AC tuning aims its carry steps at 0.67 % so
    the transient's stay under 0.70 %.
 
-5. Trim bench sized its measuring window from the tt law and found no 17th edge at
+6. Trim bench sized its measuring window from the tt law and found no 17th edge at
    slow_cold (1.08 MHz at code 0). Fix: the bench counts whole periods between the first
    edge after settling and the last one (meas rise=LAST).
 
 7. Open: trim_bottom. Final tt transient: f_top 1.653 MHz, f_bottom 0.615 MHz,
    step_pct 0.685 % (ratio 2.69; 2.75 needed). Root cause is item 3 (VCM's motion with the
    OTA's rail-referenced output): with the 0.7 % step cap the range cannot reach 2.75 while
-   1.4-2 % of it is compressed. Candidate fixes, not tried: a stiffer VCM (lower Thevenin
-   resistance in wien_cm at the same RC), a higher R (less signal current through VCM,
-   with M lowered to keep the gain), or an OTA output with less conductance to the rails.
+   1.4-2 % of it is compressed. Three attempts since (a longer pair, a lower loop gain,
+   rebalanced fixed capacitances; docs/attempts/trim_bottom.md) reached 0.6029 MHz at best,
+   with the loop gain at fast_hot at 1.2036; a higher R made the curvature worse (the fixed
+   parasitics don't scale with it). Not tried: a stiffer VCM (a passive divider can't go
+   lower within 1.2 uA), and finer bit sizing so that every carry sits at 0.697-0.699 %.
 
 8. Transient at slow_cold, code 96, failed its operating point ("trouble with node en",
-   gmin and source stepping failed) although codes 0 and 255 started there. Not chased.
+   gmin and source stepping failed) although codes 0 and 255 started there. The benches now
+   start from unpowered supplies (see Whole oscillator, item 2).
 
 ### wien_comp and wien_clkbuf
 

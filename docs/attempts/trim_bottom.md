@@ -1,0 +1,113 @@
+# trim_bottom: recorded attempts
+
+Row trim_bottom (f at code 255 at most 0.60 MHz at tt, bench trim) with trim_top (at least
+1.65 MHz) and trim_step (at most 0.7%) held. The committed design gives f_bottom 0.6149 MHz.
+Three attempts, a retune control and side runs follow, each a designed change with its
+trim-bench transient at tt and, where promising, the ota bench at fast_hot; all on the
+schematic. None met; the best (attempt 3) reaches 0.6029 MHz with its loop gain at fast_hot
+at 1.2036, 0.3% above the loop_gain row, so it is not taken into the design: it would
+still miss trim_bottom and leave no margin on loop_gain. The row stays pending.
+
+All figures at tt on the schematic, run with `signoff sim` on trial copies of the core and the benches (not committed; the
+best one's changes are listed at the end). AC = a trial copy of the ota
+bench at the 16 trim codes, zero-phase frequency); tran = trim bench (16 transients).
+k = curvature of 1/f = (1/f0)(1 + U + k U^2), U = sum of single-bit shares, from code 255.
+Bit capacitors retuned for every attempt with a tuning script (AC, per-carry targets; AC-to-tran carry
+offsets measured on the first retune, A1, applied to later targets). Supply current: the tail
+stays M = 6 (3 uA) in every attempt, so the total is unchanged (7.6 uA); not re-measured.
+
+Reference: the committed design at tt: AC ratio 2.7047 (k -0.0084); tran f_top 1.6530, f_bottom 0.6149,
+ratio 2.688, k -0.0163, step_pct 0.685 (carries 0.674 0.679 0.676 0.685 0.673 0.679 0.660 0.642).
+
+## Analysis before the attempts (AC, untuned arrays unless said)
+- ideal VCM (1 uF on vcm in the AC bench): k -0.0007 (against -0.0084): the AC curvature is
+  VCM's motion, as the design notes say.
+- output conductance of the OTA at 1 MHz (a trial deck: OUT driven, inputs at 0.72 V):
+  pair 16u/1u 2.14 uS; pair 16u/3u 1.40 uS; 24u/3u 1.49 uS; 24u/3u with M = 5 1.28 uS. The
+  pair's drain conductance is about a third of the total; the rest is the PMOS mirror's output.
+- pair 16u/2u: k -0.0048..-0.0057; 16u/3u: -0.0044 (with the shunt arm's fixed part cut to hold
+  f0); mirror 4.5u/3u: -0.0091 (worse, slower mirror); mirror 1.5u/1u: -0.0083 (no change).
+- R scaled with M to keep Gm R: R = 300 k, M = 4: k -0.0102 tuned; R = 400 k, M = 3: -0.0186;
+  R = 150 k, M = 8: -0.0108; R = 170 k, M = 7: -0.0096. The fixed parasitics (C_out, pair gate,
+  plates) dominate away from 200 k: no gain from R.
+- ideal VCM (a DC source) in the transient, A1's arrays, codes 0/255: ratio 2.829 against AC
+  2.758 (transient EXPANDS the range there, loop gain 1.64): the transient's extra compression
+  (k -0.008 beyond AC) is also tied to VCM.
+
+## Control A1: retune only (the committed circuit, bits retuned to higher carry targets) - MISSED
+Dir A1/. Only the bit and fixed capacitors moved (gen_arms.py BITS, C1_FIXED).
+AC: f0 1.6648, f255 0.6056, ratio 2.7489, k -0.0083, loop gain 1.407 / 1.394 (codes 0 / 255).
+tran: f_top 1.6529, f_bottom 0.6051, ratio 2.7315, k -0.0163, step_pct 0.6993
+  carries 0->1 0.694, 1->2 0.693, 3->4 0.699, 7->8 0.689, 15->16 0.684, 31->32 0.689,
+  63->64 0.695, 127->128 0.665.
+AC-to-tran carry offsets (tran - AC): +0.003 +0.008 +0.010 +0.013 +0.004 +0.012 0.000 -0.021
+(reproduced within +-0.003 against two runs of the committed design). Retuning alone reaches 2.73:
+the range is set by the low carries (carry 0->1 weighs about 128 x on f(0)/f(255), 127->128
+about 2 x), which are at 0.694-0.699 already; the rest must come from less curvature.
+
+## Attempt 1 (A2p3): longer pair, 16u/3u (option a) - MISSED
+Why: the pair's drain conductance is a third of the OTA's output conductance (gout above);
+l = 3u cuts the total from 2.14 to 1.40 uS, and the larger gate (on X, mostly to VSS in weak
+inversion) stands in for part of the shunt arm's fixed capacitance, which was cut from
+3 x 7.27 um to 3 x 4.505 um to hold f(0) (series arm unchanged, so beta rises).
+AC: f0 1.6642, f255 0.6029, ratio 2.7602, k -0.0066; loop gain tt 1.493 / 1.446,
+fast_hot 1.281 (gain 4.13), slow_cold 1.525 (gain 4.75).
+tran: f_top 1.6549, f_bottom 0.6084, ratio 2.7199, k -0.0161, step_pct 0.7001 (missed)
+  carries 0.685 0.690 0.698 0.701 0.667 0.664 0.681 0.661.
+Result: the AC curvature fell, but the higher loop gain (larger amplitude) lost 1.46 % of the
+range in the transient (A1: 0.63 %), so nothing was won. Also the carry offsets differ from
+A1's by up to 0.01 (7->8 landed at 0.7001).
+
+## Attempt 2 (A3): pair 16u/2u, shunt arm's fixed part 3 x 6.61 um to VSS, series arm's fixed
+## part 2 x 10.99 um (option a with c) - MISSED (ratio reached, carries 0.707)
+Why: l = 2u takes most of the curvature gain of l = 3u at the same loop gain as the committed design: the pair's
+gate replaces about 40 fF of the shunt arm's fixed part, and the series arm's fixed part is cut
+to hold f(0), which brings beta (loop gain) back to the committed design's.
+AC: f0 1.6630, f255 0.5993, ratio 2.7749, k -0.0059; loop gain tt 1.394 / 1.399, fast_hot
+1.233 (gain 4.26).
+tran: f_top 1.6651, f_bottom 0.6041, ratio 2.7562, k -0.0144, step_pct 0.7063 (missed)
+  carries 0.701 0.698 0.705 0.694 0.693 0.699 0.707 0.677; offsets (tran - AC) +0.004 +0.008
+  +0.011 +0.015 +0.008 +0.018 +0.004 -0.015.
+Result: the transient ratio 2.756 would meet with f_top at 1.652, but three carries overshoot;
+with every carry pulled under 0.697 the estimate is 2.744 (f_bottom about 0.602).
+
+## Side run A4_7.6: the committed pair, shunt arm's fixed part 3 x 7.6 um (more X-to-VSS), series arm
+## retuned (option b with c: lower loop gain) - MISSED
+AC: ratio 2.7573, k -0.0079, loop gain tt 1.359 / 1.369, fast_hot 1.226 (gain 4.28).
+tran: f_top 1.6581, f_bottom 0.6036, ratio 2.7471, k -0.0152, step_pct 0.7008
+  carries 0.701 0.697 0.700 0.686 0.689 0.695 0.698 0.668.
+Result: the transient lost only 0.37 % of the AC range (A1 0.63 %, A2p3 1.46 %): the
+transient's extra compression falls steeply with the loop gain (amplitude).
+
+## Attempt 3 (A5): pair 16u/2u, shunt arm's fixed part 3 x 6.9 um to VSS, series arm's fixed
+## part 2 x 10.915 um (options a + b + c: A3's pair with A4's lower loop gain) - MISSED by 0.5 %
+Why: A3 gave the lowest curvature at the committed loop gain, A4 showed the transient's loss falls
+with the loop gain; more X-to-VSS capacitance both lowers the curvature and the loop gain, down
+to the fast_hot limit. Carry targets set from A3's AC-to-tran offsets, f(0) aimed at 1.651 AC.
+AC: f0 1.6513, f255 0.5976, ratio 2.7632, k -0.0056; loop gain tt 1.360 / 1.380,
+fast_hot 1.2036 (gain 4.258), slow_cold 1.441 (gain 4.880). Tail M = 6: current unchanged.
+tran: f_top 1.6571, f_bottom 0.6029, ratio 2.7485, k -0.0138 (best), step_pct 0.6989 (met)
+  carries 0.696 0.699 0.693 0.699 0.686 0.694 0.673 0.694; offsets (tran - AC) +0.003 +0.011
+  +0.012 +0.014 +0.011 +0.018 +0.009 -0.016. f_top runs 0.35 % ABOVE AC here (A1: 0.7 % below).
+Result: meets f_top and step_pct; f_bottom misses. With f_top moved down to 1.651 by scaling
+every capacitor by +0.37 %, the estimate is f_bottom = 1.651 / 2.7485 = 0.6007: still a miss
+by about 0.1 %. A5b (same, f(0) aimed at 1.657 AC): f_top 1.6633, f_bottom 0.6052, ratio
+2.7484, step 0.708 (31->32 0.702, 63->64 0.708 overshot).
+A5s (A5 with every capacitor about +0.3 %, f(0) aimed at 1.6453 AC) was the last run, see below.
+A5s tran: f_top 1.6509, f_bottom 0.6009, ratio 2.7472, step_pct 0.7031 (7->8 overshot; carries
+  0.695 0.693 0.697 0.703 0.691 0.698 0.677 0.696). Confirms the estimate: with f_top placed at
+  the limit, this design family lands at f_bottom = 0.601, 0.15 % short.
+
+## Where this leaves trim_bottom
+Best: A5 (all limits met except f_bottom 0.6029; loop gain fast_hot 1.2036). Transient k went
+-0.0163 (committed) -> -0.0138; about -0.0125 is still needed at 0.697 % carries. The AC part is
+VCM's motion (ideal VCM: k about 0); the transient part also ties to VCM and to the amplitude.
+Not tried, and the analysis points there: a stiffer VCM (its 240 kohm Thevenin with 4.8 pF
+is the cause; a passive divider cannot go lower inside 1.2 uA), or finer bit sizing (one MIM per
+bit sized apart) so all carries can sit at 0.697-0.699 %.
+
+## The best attempt's changes (attempt 3), against the committed design
+- wien_core: the pair XM1, XM2 at l = 2u (w = 16u, junction areas unchanged).
+- gen_arms.py: C1_FIXED = (2, 10.915, 10.915); C2_FIXED_VSS = (3, 6.900, 6.900); BITS
+  0: (1, 1.245, 1.235), 1: (2, 1.290, 1.285), 2: (4, 1.310, 1.305), 3: (8, 1.325, 1.315),
+  4: (1, 5.460, 5.455), 5: (2, 5.475, 5.470), 6: (4, 5.485, 5.485), 7: (8, 5.505, 5.495).
