@@ -11,7 +11,7 @@ signoff/pending.
 | F1 | size with f = 1/(2 pi R C sqrt(1 + RL/R)); trim rows at tt | rows trim_top, trim_bottom, trim_step (bench trim, tt); bench ota prints its zero-phase frequency f0_mhz beside f_rc_mhz = 0.707/(2 pi R C) | covered |
 | F2 | constant-gm IBIAS; amp_mv at every corner; a constant IBIAS kept as a recorded crossing | benches/iref_cgm.spice feeds IBIAS in every deck (fixture wien_bench); bench calib prints amp_mv at each corner; bench iref_start shows the reference's start-up | amp_mv covered; the constant-IBIAS crossing: not yet (crossings are run once the corners close), listed |
 | F3 | ota read against vcm, loop cut at in+ | bench ota: the loop is cut at the OTA's in+ (wien_ota and wien_rc are separate instances in the bench), every ratio is taken against the real vcm node of wien_cm; rows ota_gain, loop_gain at three corners | covered; the cross-check with the growth rate in transient: not yet |
-| F4 | rppd share; calib prints the code; f_top at slow_cold and f_bottom at fast_hot | R1 R2 RL and Rref are rhigh + rppd (about 20% rppd); bench passives prints each resistor and capacitor at each corner; bench calib prints code and f_top_mhz, f_bottom_mhz at each corner | covered by printed figures; the unlocked rows for f_top at slow_cold and f_bottom at fast_hot: not yet, listed |
+| F4 | rppd share; calib prints the code; f_top at slow_cold and f_bottom at fast_hot | R1 R2 RL and Rref are rhigh + rppd (about 20% rppd); bench passives prints each resistor and capacitor at each corner; bench calib prints code and f_top_mhz, f_bottom_mhz at each corner | covered by printed figures (code 7 at slow_cold, 240 at fast_hot); the unlocked rows for f_top at slow_cold and f_bottom at fast_hot: not yet, listed. The range at tt misses trim_bottom (0.615 MHz); three attempts are recorded in docs/attempts/trim_bottom.md |
 | F5 | C_out <= 30 fF, no SINE port | wien_top has no SINE port; C_out estimated beside the devices in wien_core and wien_comp; rows trim_top, trim_bottom | covered for the schematic; the extracted value waits for the drawn core |
 | F6 | duty at the found code from calib; duty_mc at the tt 1 MHz code | row duty reads calib.duty_pct at the found code; row duty_mc runs bench clock at the reset code with 20 mismatch samples | covered |
 | F7 | search-time ledger <= 152 periods | ledger in the header of the calibration logic; row cal_model_time (bench calib, every corner); the logic bench checks at most 152 periods to done in every landing case and prints periods_typ | covered |
