@@ -24,6 +24,7 @@
 * are up, to the end of the run: 0).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/wien_top.spice
+.include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4

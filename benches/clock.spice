@@ -3,6 +3,7 @@
 * Prints f_mhz, duty_pct (CLK, 20 periods), amp_mv (peak of SINE against VCM) and thd_pct
 * (SINE, harmonics 2..5 over the same 20 periods, from an in-deck Fourier sum).
 .include $ROOT/spice/wien_top.spice
+.include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -7,7 +7,9 @@
 * the loop gain there, and the OTA gain |sine - vcm| / |inp - vcm| there; then the worst.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/iref_cgm.spice
-.include $ROOT/spice/wien_core.spice
+.include $ROOT/spice/wien_bias.spice
+.include $ROOT/spice/wien_cm.spice
+.include $ROOT/spice/wien_comp.spice
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
 Vdd VDD 0 {vdd}
 * EN and CODE bits driven through kit inverters (their inputs are the complements)
@@ -39,7 +41,8 @@ Cw_sine  sine  0 5f   $ estimated wire load, as in wien_top
 * the loop, cut at in+: INP = vcm + vac
 Vac inp vcm dc 0 ac 1
 Xota VDD 0 nbias inp vcm sine wien_ota
-Xrc VDD 0 vcm code7 code6 code5 code4 code3 code2 code1 code0 sine x wien_rc
+Xres 0 sine a x vcm wien_res
+Xarms VDD 0 vcm code7 code6 code5 code4 code3 code2 code1 code0 a x wien_arms
 * X's load: a copy of the OTA (its INP device on X), its output tied to VDD
 Xdum VDD 0 nbias x vcm VDD wien_ota
 * core's own wire loads (as in wien_core)
@@ -47,6 +50,7 @@ Cw_x    x    0 4f
 Cw_sine2 sine 0 3f
 Cw_vcmc vcm  0 5f
 Cw_nbc  nbias 0 3f
+Cw_a    a    0 3f
 * SINE's next stage: the comparator, its output loaded by an inverter
 Xcomp VDD 0 en sine vcm nbias cmp wien_comp
 XIl cl cmp VDD 0 sg13g2_inv_1

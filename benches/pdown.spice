@@ -6,6 +6,7 @@
 * VDD current plus the current into its IBIAS pin (the bench's reference keeps running, as
 * the chip's bias generator does, but its own current is not the IP's).
 .include $ROOT/spice/wien_top.spice
+.include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

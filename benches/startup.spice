@@ -7,6 +7,7 @@
 * ngspice's devices are silent in transient: the oscillation starts from the EN kick alone,
 * so this is the deterministic start-up, not one from noise.
 .include $ROOT/spice/wien_top.spice
+.include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

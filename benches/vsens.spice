@@ -3,6 +3,7 @@
 * from a third run. Each run: supplies ramp from 0 in 1 us, EN rises at 6 us, and 20 CLK
 * periods are taken after 36 us.
 .include $ROOT/spice/wien_top.spice
+.include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -11,98 +11,21 @@ and check the transistors at the code found.
 Prints f_cal_mhz f_model_mhz cal_ms model_err_pct idd_ua duty_pct amp_mv code (and more),
 writes only in $SIGNOFF_DIR, and exits non-zero when any simulation fails.
 """
-import concurrent.futures as cf
 import os
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import tran  # noqa: E402
 
 ROOT = os.getcwd()
-FIGS = ["f_mhz", "idd_ua", "duty_pct", "amp_mv", "t_su_us"]
 N_PER = 20           # periods averaged
 T_SETTLE_US = 36.0   # enable at 6 us, start-up <= 20 us, amplitude settled after that
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"calib: ERROR ${name} is not set (run by signoff as a command bench)")
-    return v
-
-
-def deck(code, vdd, header, netlist):
-    """The transient deck of wien_top at one code."""
-    # longest period expected: code 255 at the slow corner, about 0.4 MHz, with margin
-    f_min_mhz = 1.65 / (1.0 + 0.0069 * code) / 1.7
-    tstop_us = T_SETTLE_US + (N_PER + 4) / f_min_mhz
-    half = vdd / 2.0
-    pdk = env("PDK_ROOT")
-    return f"""* calib: wien_top at code {code} in the bench fixture, {vdd} V
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/wien_top.spice
-.include {ROOT}/benches/iref_cgm.spice
-.include {ROOT}/benches/fixture.spice
-.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
-* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply,
-* ramped from 0 in 1 us (the operating point is the unpowered circuit)
-Vdd vdd 0 pwl(0 0 1u {vdd:.4f})
-Vdrv vdrv 0 pwl(0 0 1u {vdd:.4f})
-* EN from a flop: a 1 ns edge at 6 us, once the bias reference has started
-Ven en_s 0 pwl(0 0 6u 0 6.001u {vdd:.4f})
-Xb vdd vdrv 0 en_s clk wien_bench code={code}
-* power-up state with EN low: the clock buffer's latch open (gate low); see wien_clkbuf
-.nodeset v(xb.xdut.xbuf.gate)=0
-.control
-set num_threads=1
-save v(clk) v(xb.xdut.sine) vdd#branch
-tran 2n {tstop_us:.3f}u 0 2n
-meas tran tsu when v(clk)={half:.4f} rise=1 td=6u
-meas tran ta when v(clk)={half:.4f} rise=1 td={T_SETTLE_US}u
-meas tran tb when v(clk)={half:.4f} rise={N_PER + 1} td={T_SETTLE_US}u
-meas tran vhi avg v(clk) from=$&ta to=$&tb
-meas tran iav avg vdd#branch from=$&ta to=$&tb
-meas tran smax max v(xb.xdut.sine) from=$&ta to=$&tb
-meas tran smin min v(xb.xdut.sine) from=$&ta to=$&tb
-let f_mhz = {N_PER}e-6 / (tb - ta)
-let idd_ua = -1e6 * iav
-let duty_pct = 100 * vhi / {vdd:.4f}
-let amp_mv = 500 * (smax - smin)
-let t_su_us = 1e6 * tsu - 6.0
-echo "f_mhz = $&f_mhz"
-echo "idd_ua = $&idd_ua"
-echo "duty_pct = $&duty_pct"
-echo "amp_mv = $&amp_mv"
-echo "t_su_us = $&t_su_us"
-.endc
-.end
-"""
-
-
-def run_code(code, vdd, header, netlist, outdir):
-    d = os.path.join(outdir, f"code{code:03d}")
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "run.sp"), "w") as f:
-        f.write(deck(code, vdd, header, netlist))
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(d, "run.log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed at code {code} (see {d}/run.log)")
-    for bad in ("Error", "error:", "Timestep too small", "failed"):
-        if bad in log:
-            raise measure.MeasureError(f"ngspice at code {code}: '{bad}' in {d}/run.log")
-    return measure.parse_figures(log, FIGS)
-
-
-def run_many(codes, vdd, header, netlist, outdir):
-    with cf.ThreadPoolExecutor(max_workers=3) as ex:
-        futs = {c: ex.submit(run_code, c, vdd, header, netlist, outdir) for c in codes}
-        return {c: futs[c].result() for c in codes}
+def run_many(codes, vdd, outdir):
+    return tran.run_many(codes, vdd, outdir, T_SETTLE_US, N_PER, workers=3)
 
 
 def run_model(table_file, outdir):
@@ -126,14 +49,12 @@ def run_model(table_file, outdir):
 
 
 def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    outdir = env("SIGNOFF_DIR")
-    vdd = float(env("SIGNOFF_VDD"))
+    outdir = tran.env("SIGNOFF_DIR")
+    vdd = float(tran.env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # 1. characterisation runs
-    tab = run_many(measure.TABLE_CODES, vdd, header, netlist, outdir)
+    tab = run_many(measure.TABLE_CODES, vdd, outdir)
     for c in measure.TABLE_CODES:
         r = tab[c]
         print(f"table code {c:3d}: f = {r['f_mhz']:.5f} MHz, idd = {r['idd_ua']:.3f} uA, "
@@ -162,7 +83,7 @@ def main():
 
     # 4. transistors at the found code and two codes outside the table
     checks = measure.check_codes(code)
-    runs = run_many([code] + checks, vdd, header, netlist, outdir)
+    runs = run_many([code] + checks, vdd, outdir)
     pairs = []
     for c in [code] + checks:
         fm = measure.f_model(fit, c)

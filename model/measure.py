@@ -206,3 +206,21 @@ def read_columns(path, ncols):
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return [list(c) for c in zip(*rows)]
+
+
+CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 128)]
+TRIM_CODES = sorted({0, 255} | {c for pair in CARRIES for c in pair})
+
+
+def carry_steps(f_mhz):
+    """Relative frequency step f(a)/f(b) - 1 in percent at each carry a -> b = a + 1, where
+    the trim's largest steps lie, and the largest magnitude of them."""
+    steps = {}
+    for a, b in CARRIES:
+        for c in (a, b):
+            if c not in f_mhz:
+                raise MeasureError(f"no frequency at code {c}")
+            if not (f_mhz[c] > 0 and math.isfinite(f_mhz[c])):
+                raise MeasureError(f"bad frequency at code {c}: {f_mhz[c]}")
+        steps[(a, b)] = 100.0 * (f_mhz[a] / f_mhz[b] - 1.0)
+    return steps, max(abs(s) for s in steps.values())

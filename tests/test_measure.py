@@ -132,6 +132,39 @@ class Errors(unittest.TestCase):
             measure.err_pct(float("nan"), 1.0)
 
 
+class CarrySteps(unittest.TestCase):
+    def runs(self, f=law):
+        return {c: f(c) for c in measure.TRIM_CODES}
+
+    def test_known(self):
+        steps, worst = measure.carry_steps(self.runs(lambda c: law(c, k=0.0)))
+        # a straight law: step a -> a + 1 is u0 / (1 + a u0), 0.69 % at code 0
+        self.assertAlmostEqual(steps[(0, 1)], 0.69, places=9)
+        self.assertAlmostEqual(steps[(127, 128)], 100 * 0.0069 / (1 + 127 * 0.0069), places=9)
+        self.assertAlmostEqual(worst, 0.69, places=9)
+
+    def test_sign_and_worst_both_orders(self):
+        f = self.runs(lambda c: law(c, k=0.0))
+        f[64] = f[63] / 1.009             # 63 -> 64 at +0.9 %, the largest
+        steps, worst = measure.carry_steps(f)
+        self.assertAlmostEqual(worst, 0.9, places=9)
+        f = self.runs(lambda c: law(c, k=0.0))
+        f[0] = f[1] / 1.009               # 0 -> 1 rises: -0.89 %, the largest magnitude
+        steps, worst = measure.carry_steps(f)
+        self.assertLess(steps[(0, 1)], 0)
+        self.assertAlmostEqual(worst, 100 * (1 - 1 / 1.009), places=9)
+
+    def test_missing_and_garbled(self):
+        for code, bad in ((128, None), (8, 0.0), (8, float("nan")), (1, -1.0)):
+            f = self.runs()
+            if bad is None:
+                del f[code]
+            else:
+                f[code] = bad
+            with self.assertRaises(MeasureError):
+                measure.carry_steps(f)
+
+
 class CheckCodes(unittest.TestCase):
     def test_outside_table_and_found(self):
         for found in (0, 85, 100, 170, 255):
