@@ -9,13 +9,24 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending osc bench rtl logic clean
+.PHONY: test unit layout margins signoff pending osc bench rtl logic clean
 LOGIC_DIR ?= build/logic
 
-test: unit signoff pending
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+test: unit layout margins signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the drawn core: build/gds/wien_ota.gds, wien_res.gds, wien_arms.gds
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+# the drawn core's distances to LU.b and the wide-line spacings, for the datasheet
+margins: layout
+	$(PYTHON) layout/margins.py build/gds/*.gds
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

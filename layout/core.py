@@ -357,6 +357,6 @@ def snapshot(path, cells):
 write(draw_ota, "build/gds/wien_ota.gds")
 write(draw_res, "build/gds/wien_res.gds")
 
-# klayout -zz -rd png=docs/layout_core.png -r layout/core.py also draws the picture
+# klayout -zz -rd png=doc/layout_core.png -r layout/core.py also draws the picture
 if "png" in globals():
     snapshot(png, ["wien_ota", "wien_res"])

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Types out the datasheet's plot docs/f_vs_code.png from a finished `signoff run
+"""Types out the datasheet's plot doc/f_vs_code.png from a finished `signoff run
 signoff/wien.toml`: frequency against code at each corner, transistors (the calib bench's
 table runs and check runs, schematic) as points and the fitted model as lines.
 
-    python3 docs/plots.py [build/signoff/wien]
+    python3 doc/plots.py [build/signoff/wien]
 
 Needs matplotlib. Reads build/signoff/wien/spec/calib/<corner>/command.log; fails if a
 corner's log or a line it needs is missing.

@@ -110,7 +110,7 @@ idealised at a time, at tt (and the ota bench at slow_cold and fast_hot), schema
    step_pct 0.685 % (ratio 2.69; 2.75 needed). Root cause is item 3 (VCM's motion with the
    OTA's rail-referenced output): with the 0.7 % step cap the range cannot reach 2.75 while
    1.4-2 % of it is compressed. Three attempts since (a longer pair, a lower loop gain,
-   rebalanced fixed capacitances; docs/attempts/trim_bottom.md) reached 0.6029 MHz at best,
+   rebalanced fixed capacitances; doc/attempts/trim_bottom.md) reached 0.6029 MHz at best,
    with the loop gain at fast_hot at 1.2036; a higher R made the curvature worse (the fixed
    parasitics don't scale with it). Not tried: a stiffer VCM (a passive divider can't go
    lower within 1.2 uA), and finer bit sizing so that every carry sits at 0.697-0.699 %.

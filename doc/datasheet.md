@@ -69,5 +69,5 @@ with EN low 10.9 nA, IBIAS pin included (bench pdown).
 
 `signoff run signoff/wien.toml`, run by `.ci/run` on a fresh clone of this revision (all
 corners; schematic): the calib bench's transistor runs and Icarus runs of the model, and the
-decks. The plot is typed out by docs/plots.py from that run's calib logs. The passives'
+decks. The plot is typed out by doc/plots.py from that run's calib logs. The passives'
 spread is in the design notes (bench passives).
