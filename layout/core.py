@@ -1,5 +1,11 @@
 import os
+import sys
+
 import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "spice"))
+import gen_arms  # noqa: E402
 
 # OTA SIZES
 TAIL_W = 1.0           # one tail unit, as wien_bias's
@@ -21,7 +27,10 @@ RES_PITCH = 0.8        # close enough that the implant and block layers merge
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal1.pin": (8, 2), "metal2.pin": (10, 2), "metal3.pin": (30, 2),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1.pin": (8, 2), "metal2.pin": (10, 2), "metal3.pin": (30, 2), "metal4.pin": (50, 2),
+    "topmetal1.pin": (126, 2),
 }
 BUS = 0.6              # pitch of horizontal Metal2 buses
 PAD = 0.3              # via landing pads
@@ -74,6 +83,11 @@ def label(cell, name, text, x, y):
 
 def strip(cell, x, y1, y2):
     rect(cell, "metal1", x - 0.08, y1, x + 0.08, y2)
+
+
+def snap(value):
+    # to the 5 nm drawing grid
+    return round(value * 200) / 200
 
 
 def fmt(value):
@@ -322,6 +336,228 @@ def draw_res(layout):
     return cell
 
 
+# TRIM ARMS
+# The series arm (p1, A) lies left of a column of switch slices and the shunt arm (p2, VSS)
+# right of it, mirrored, one row a bit. The two MIMs of a bit share one Metal5 plate that
+# abuts its own slice, so a plate net is that plate and a few um of strap.
+MIM_SPACE = 0.6        # the two MIMs of a bit, on one Metal5 plate
+MIM_MARGIN = 0.6       # Metal5 around a MIM (Mim.c), as the PCell draws it
+PLATE_GAP = 3.0        # least space between two rows' plates
+PLATE_SIDEWALL = 0.053  # fF um/um, Magic's Metal5 sidewall rule
+PLATE_COUPLING = 0.15   # fF at most between two bits' plates, so long rows lie farther apart
+SLICE_GAP = 0.6
+SLICE_DEPTH = 2.2      # below the strap line
+COLUMN_GAP = 0.3       # plate to the column
+TM1_WIDTH = 1.64
+
+# slice columns from its left edge: device origins, taps, the cb riser and the wells. The
+# inverter's NMOS and its tie sit mid-column, in a notch between the wells, so that only the
+# switches and their own plate nets lie between a plate and the column's middle.
+SLICE_X = {"n1": 0.0, "p1": 2.5, "ni": 4.6, "pi": 6.7, "p2": 8.6, "n2": 10.65}
+SLICE_RIGHT = 11.52
+CB_X = 7.9
+PTAP_X, NTAP_X = 4.6, 6.7
+NWELL_X = [(2.1, 3.71), (6.3, 9.81)]
+# tracks below the strap line: cb, the taps' tops, A and VCM
+T_CB, T_TAP, T_SWITCH = -0.65, -1.3, -1.95
+A_X, VCM_X = 3.16, 8.75                   # Metal4, over the PMOS switches' terminals
+VSS_X, VDD_X = 5.1, 7.2                   # Metal3, over the taps
+# Metal3 up to the ports, 0.45 um apart with no landing pads; the upper bits' short lines
+# pass nearest A
+CODE_X = [8.2, 7.75, 6.52, 6.07, 5.62, 4.58, 4.13, 3.68]
+
+
+def slice_devices(i):
+    wn, wp = gen_arms.wn(i), gen_arms.wp(i)
+    return {
+        "ni": ("nmos", 0.3, "VSS", "cb"),
+        "n1": ("nmos", wn, "A", "p1"),
+        "p1": ("pmos", wp, "p1", "A"),
+        "pi": ("pmos", 0.6, "VDD", "cb"),
+        "p2": ("pmos", wp, "VCM", "p2"),
+        "n2": ("nmos", wn, "p2", "VCM"),
+    }
+
+
+def slice_height(i):
+    # strap line to the top of the cb gate heads
+    return max(max(w, 0.3) for _, w, _, _ in slice_devices(i).values()) + 1.85
+
+
+def draw_slice(cell, i, y, top_edge):
+    # y is the strap line, where the p1 and p2 bridges run under the devices
+    base = y + 0.25
+    ends = {}
+    gates = {}
+    top = 0.0
+    for key, (kind, width, left, right) in slice_devices(i).items():
+        x = SLICE_X[key]
+        device = pcell(cell, kind, x, base, w=fmt(width), l="0.13u", ng=1)
+        metal = sorted((s.dbbox() for s in device.each_shape(layer(cell.layout(), "metal1"))),
+                       key=lambda b: b.left)
+        for box, net in ((metal[0], left), (metal[-1], right)):
+            ends.setdefault(net, []).append((x + box.center().x, base + box.bottom + 0.1))
+        poly = device.dbbox_per_layer(layer(cell.layout(), "poly"))
+        gates[key] = (x + poly.center().x, base + poly.top)
+        top = max(top, device.dbbox_per_layer(layer(cell.layout(), "activ")).top)
+    code_y = base + top + 0.45
+    cb_y = code_y + 0.55
+    track = {"p1": y, "p2": y, "cb": y + T_CB, "VSS": y + T_TAP, "VDD": y + T_TAP,
+             "A": y + T_SWITCH, "VCM": y + T_SWITCH}
+
+    # terminals down to their tracks or taps
+    for net, points in ends.items():
+        for x, y_end in points:
+            strip(cell, x, track[net], y_end)
+            if net in ("cb", "A", "VCM"):
+                via(cell, x, track[net])
+    stacks = {}
+    for net, pick in (("p1", min), ("p2", max)):
+        xs = [x for x, _ in ends[net]]
+        rect(cell, "metal1", min(xs) - 0.08, y - 0.13, max(xs) + 0.08, y + 0.13)
+        stacks[net] = (pick(xs), y)
+        via(cell, pick(xs), y, 1, 5)
+    for net, x in (("A", A_X), ("VCM", VCM_X)):
+        bus(cell, [x for x, _ in ends[net]], track[net])
+        via(cell, x, track[net], 2, 4)
+        stacks[net] = (x, track[net])
+
+    # taps under the inverter's devices; the wells join above the NMOS
+    for kind, x, net in (("ptap1", PTAP_X, "VSS"), ("ntap1", NTAP_X, "VDD")):
+        pcell(cell, kind, x, y - 2.15, w="1u", l="1u")
+        stacks[net] = (VSS_X if net == "VSS" else VDD_X, y - 1.65)
+        via(cell, stacks[net][0], y - 1.65, 1, 3)
+    rect(cell, "nwell", NWELL_X[0][0], base + 0.65, NWELL_X[1][1], base + top + 1.15)
+
+    # gates: CODE on Metal2, cb on Metal1 and down to the inverter's drains
+    for key, (x, y_top) in gates.items():
+        head = cb_y if key in ("p1", "p2") else code_y
+        rect(cell, "poly", x - 0.065, y_top - 0.01, x + 0.065, head)
+        rect(cell, "poly", x - 0.15, head - 0.15, x + 0.15, head + 0.15)
+        rect(cell, "cont", x - 0.08, head - 0.08, x + 0.08, head + 0.08)
+        rect(cell, "metal1", x - 0.13, head - 0.13, x + 0.13, head + 0.13)
+        if head == code_y:
+            via(cell, x, code_y)
+    code = [x for key, (x, _) in gates.items() if key not in ("p1", "p2")]
+    bus(cell, code + [CODE_X[i]], code_y)
+    rect(cell, "via2", CODE_X[i] - 0.095, code_y - 0.095, CODE_X[i] + 0.095, code_y + 0.095)
+    rect(cell, "metal1", gates["p1"][0] - 0.13, cb_y - 0.13, gates["p2"][0] + 0.13, cb_y + 0.13)
+    strip(cell, CB_X, track["cb"], cb_y)
+    via(cell, CB_X, track["cb"])
+    bus(cell, [CB_X] + [x for x, _ in ends["cb"]], track["cb"])
+    rect(cell, "metal3", CODE_X[i] - 0.1, code_y - 0.15, CODE_X[i] + 0.1, top_edge)
+    label(cell, "metal3", "CODE%d" % i, CODE_X[i], top_edge - 0.2)
+    return stacks
+
+
+def mim_row(cell, count, w, l, edge, side, y):
+    # count MIMs from the plate's edge at the column outwards, their top plates joined
+    spans = []
+    x = edge + side * MIM_MARGIN
+    for _ in range(count):
+        x0 = snap(x if side > 0 else x - w)
+        device = pcell(cell, "cmim", x0, snap(y - l / 2), w=fmt(w), l=fmt(l))
+        spans.append((x0, x0 + w))
+        x += side * (w + MIM_SPACE)
+    plate = device.dbbox_per_layer(layer(cell.layout(), "topmetal1"))
+    left, right = min(a for a, _ in spans), max(b for _, b in spans)
+    if plate.height() < TM1_WIDTH:
+        rect(cell, "topmetal1", left + plate.left, y - TM1_WIDTH / 2, right - w + plate.right,
+             y + TM1_WIDTH / 2)
+    elif count > 1:
+        bottom = snap(y - l / 2)
+        rect(cell, "topmetal1", left + plate.left, bottom + plate.bottom, right - w + plate.right,
+             bottom + plate.top)
+    return spans
+
+
+def plate_width(count, w):
+    return count * (w + MIM_SPACE) - MIM_SPACE + 2 * MIM_MARGIN
+
+
+def strap_clear(rows, edge, side, width):
+    # MIM.e: the strap's outer edge lies over a MIM of every row or 0.6 um clear of it
+    outer = edge + side * width
+    for row in rows:
+        inside = any(a + 0.05 <= outer <= b - 0.05 for a, b in row)
+        near = any(min(abs(outer - a), abs(outer - b)) < 0.6 for a, b in row)
+        if near and not inside:
+            return False
+    return True
+
+
+def draw_arms(layout):
+    cell = layout.create_cell("wien_arms")
+    left_edge = SLICE_X["n1"] - COLUMN_GAP
+    right_edge = SLICE_RIGHT + COLUMN_GAP
+    shunt = gen_arms.C2_FIXED_VSS
+    # the fixed parts at the bottom, beside bit 0's small plates, bit 7 at the top
+    rows = [("fixed",) + gen_arms.C1_FIXED] + [(i,) + gen_arms.BITS[i] for i in range(8)]
+
+    # row centres; a row is as tall as its plate or its slice
+    ys = [0.0]
+    for (i, n, w, l), (_, n_next, w_next, l_next) in zip(rows, rows[1:]):
+        facing = min(plate_width(n, w), plate_width(n_next, w_next))
+        gap = max(PLATE_GAP, PLATE_SIDEWALL * facing / PLATE_COUPLING)
+        if i == "fixed":
+            half = max(l, shunt[2]) / 2 + MIM_MARGIN
+            above = max(half + gap, 1.8 + SLICE_GAP)
+        else:
+            above = max(l / 2 + MIM_MARGIN + gap, slice_height(i) + SLICE_GAP)
+        below = max(l_next / 2 + MIM_MARGIN, SLICE_DEPTH)
+        ys.append(round(ys[-1] + above + below, 2))
+    y_fixed = ys[0]
+    top = ys[-1] + slice_height(7) + 0.5
+
+    # slices and plates
+    spans = {-1: [], 1: []}
+    stacks = {}
+    for (i, n, w, l), y in zip(rows, ys):
+        if i == "fixed":
+            spans[-1].append(mim_row(cell, n, w, l, left_edge, -1, y))
+            spans[1].append(mim_row(cell, shunt[0], shunt[1], shunt[2], right_edge, 1, y))
+            continue
+        for net, point in draw_slice(cell, i, y, top).items():
+            stacks.setdefault(net, []).append(point)
+        for side, net in ((-1, "p1"), (1, "p2")):
+            edge = left_edge if side < 0 else right_edge
+            spans[side].append(mim_row(cell, n, w, l, edge, side, y))
+            rect(cell, "metal5", edge + side * 0.3, y - 0.15, stacks[net][-1][0], y + 0.15)
+
+    # fixed parts: A to the series plate, VSS to the shunt plate, on Metal5 across the column
+    a_x, vss_x = stacks["A"][0][0], stacks["VSS"][0][0]
+    via(cell, a_x, y_fixed + 1.5, 4, 5)
+    rect(cell, "metal5", left_edge - 0.3, y_fixed + 1.35, a_x, y_fixed + 1.65)
+    via(cell, vss_x, y_fixed - 1.5, 3, 5)
+    rect(cell, "metal5", vss_x, y_fixed - 1.65, right_edge + 0.3, y_fixed - 1.35)
+    stacks["A"].append((a_x, y_fixed + 1.5))
+    stacks["VSS"].append((vss_x, y_fixed - 1.5))
+
+    # A and VCM up the column on Metal4, the supplies on Metal3
+    for net, level in (("A", 4), ("VCM", 4), ("VSS", 3), ("VDD", 3)):
+        x = stacks[net][0][0]
+        ends = [y for _, y in stacks[net]]
+        rect(cell, "metal%d" % level, x - 0.13, min(ends) - 0.15, x + 0.13, max(ends) + 0.15)
+        label(cell, "metal%d" % level, net, x, max(ends))
+    # The wells run on 2 um past the lowest ntap, so that the buried layer which the deck
+    # derives from a wide well does not end across that tap's own (NBL.a).
+    for x0, x1 in NWELL_X:
+        rect(cell, "nwell", x0, ys[1] - SLICE_DEPTH - 2.0, x1, top)
+
+    # X: a TopMetal1 strap up each side over the inner MIMs, one bar across the column
+    straps = {}
+    for side in (-1, 1):
+        edge = (left_edge if side < 0 else right_edge) + side * MIM_MARGIN
+        width = next(w for w in (round(TM1_WIDTH + 0.01 * k, 2) for k in range(2000))
+                     if strap_clear(spans[side], edge, side, w))
+        straps[side] = edge + side * width
+        rect(cell, "topmetal1", edge - side * 0.03, y_fixed - TM1_WIDTH / 2, straps[side],
+             ys[-1] + TM1_WIDTH / 2)
+    rect(cell, "topmetal1", straps[-1], y_fixed - 1.2, straps[1], y_fixed + 1.2)
+    label(cell, "topmetal1", "X", (left_edge + right_edge) / 2, y_fixed)
+    return cell
+
+
 def write(draw, path):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
@@ -332,7 +568,7 @@ def write(draw, path):
 
 
 def snapshot(path, cells):
-    # both cells side by side in the kit's colours, for the datasheet
+    # the cells side by side in the kit's colours, for the datasheet
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
@@ -356,7 +592,8 @@ def snapshot(path, cells):
 
 write(draw_ota, "build/gds/wien_ota.gds")
 write(draw_res, "build/gds/wien_res.gds")
+write(draw_arms, "build/gds/wien_arms.gds")
 
 # klayout -zz -rd png=doc/layout_core.png -r layout/core.py also draws the picture
 if "png" in globals():
-    snapshot(png, ["wien_ota", "wien_res"])
+    snapshot(png, ["wien_ota", "wien_res", "wien_arms"])

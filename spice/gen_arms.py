@@ -12,24 +12,24 @@ plate wiring short.
 import pathlib
 
 # FIXED PARTS: (instances, w, l) in um
-C1_FIXED = (2, 10.000, 10.000)     # series arm, X to A
-C2_FIXED_VSS = (2, 7.800, 7.800)   # shunt arm, X to VSS
+C1_FIXED = (2, 10.015, 10.015)     # series arm, X to A
+C2_FIXED_VSS = (2, 7.815, 7.815)   # shunt arm, X to VSS
 
 # BITS: (instances, w, l) in um
 BITS = {
-    0: (1, 1.200, 1.200),
-    1: (2, 1.200, 1.200),
-    2: (2, 1.700, 1.700),
-    3: (2, 2.400, 2.400),
-    4: (2, 3.400, 3.400),
-    5: (2, 4.800, 4.800),
-    6: (2, 6.800, 6.800),
-    7: (2, 9.600, 9.600),
+    0: (1, 1.140, 1.140),
+    1: (2, 1.180, 1.180),
+    2: (2, 1.720, 1.725),
+    3: (2, 2.475, 2.480),
+    4: (2, 3.535, 3.540),
+    5: (2, 5.030, 5.035),
+    6: (2, 7.155, 7.155),
+    7: (2, 10.160, 10.165),
 }
 
 # Estimated loads until the arms are drawn: a plate's wire to its switch, and the bottom
 # plate (Metal5, with Mim.c's 0.6 um margin) to the substrate, which cap_cmim's model lacks.
-ESTIMATED_LOADS = True
+ESTIMATED_LOADS = False
 CW_PLATE_FIX = 0.3       # fF, plate wire to the switch
 CW_PLATE_UNIT = 0.02     # fF per fF of MIM, plate wiring inside the array
 BOTTOM_AREA = 7.1e-3     # fF/um2 of Metal5 to substrate

@@ -22,17 +22,17 @@ XRB1 VCM b1  VSS rhigh w=0.5u l=62.5u
 XRB2 b1  b2  VSS rhigh w=0.5u l=62.5u
 XRB3 b2  bot VSS rhigh w=0.5u l=62.5u
 * Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): five
-* cap_cmim units of 50.6u x 50.6u (3.85 pF each), 19.3 pF in all. VCM returns the OTA's
+* cap_cmim units of 71.55u x 71.55u (7.7 pF each), 38.5 pF in all. VCM returns the OTA's
 * signal current, so it must be an AC ground for the loop: 4.8 pF let it move by about a
-* fifth of the sine and compressed the trim range. While disabled both plates of every unit
+* fifth of the sine and compressed the trim range by 2.6 %, 19 pF still by 1.4 %. While disabled both plates of every unit
 * sit at VSS; when EN rises, EN_H lifts the three upper units' plates by VDD and puts VCM
 * at once at 3/5 VDD, the divider's own ratio, so the divider only trims the small rest.
-XCL1 VCM VSS  cap_cmim w=50.6u l=50.6u
-XCL2 VCM VSS  cap_cmim w=50.6u l=50.6u
-XCH1 VCM EN_H cap_cmim w=50.6u l=50.6u
-XCH2 VCM EN_H cap_cmim w=50.6u l=50.6u
-XCH3 VCM EN_H cap_cmim w=50.6u l=50.6u
-* EN_H driver: 11.6 pF through about 10 kohm (PMOS) is a 120 ns edge; l=0.5u for the PMOS and
+XCL1 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL2 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCH1 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH2 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH3 VCM EN_H cap_cmim w=71.55u l=71.55u
+* EN_H driver: 23 pF through about 10 kohm (PMOS) is a 0.25 us edge; l=0.5u for the PMOS and
 * minimum length for the NMOS keep the off leakage low (see the EN inverter).
 XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMNL EN_H EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
