@@ -37,13 +37,22 @@ BOTTOM_PERIM = 27.5e-3   # fF/um of perimeter
 MIM_MARGIN = 0.6         # um of Metal5 around the MIM
 
 
+# Bit 0's gates are wider than they need be: their junctions load its plate, so that with
+# the smallest legal MIM its on-minus-off weight still fits under the 0.7 % step.
+BIT0_SWITCH_W = 0.3
+
+
 def wp(i):
     """PMOS width of bit i's gate: Ron w Cbit <= 0.05 at slow_cold, where the PMOS alone
     conducts at vcm (about 28 kohm um); scales with weight from bit 3 up."""
+    if i == 0:
+        return BIT0_SWITCH_W
     return max(0.15, round(2.0 * 2 ** (i - 7), 3))
 
 
 def wn(i):
+    if i == 0:
+        return BIT0_SWITCH_W
     return max(0.15, round(wp(i) / 2, 3))
 
 
