@@ -58,9 +58,9 @@ Ceb  enh2 0 25f
 Vdrv vdrv 0 pwl(0 0 0.5u {vdd})
 Voff off 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vreq req 0 pwl(0 0 20u 0 20.001u {vdd})
-* the reset pulse sits between the 1 MHz square's edges (coincident edges stalled the
-* time step at slow_cold)
-Vrst rstb 0 pwl(0 0 0.5u 0 0.501u {vdd} 26.25u {vdd} 26.251u 0 26.45u 0 26.451u {vdd})
+* the reset pulse sits between the 1 MHz square's edges, and its edges take 5 ns:
+* coincident edges, and then a 1 ns edge alone, stalled the time step at slow_cold
+Vrst rstb 0 pwl(0 0 0.5u 0 0.505u {vdd} 26.25u {vdd} 26.255u 0 26.45u 0 26.455u {vdd})
 Xf3  q3 qn3 clk3 req rstb vdrv 0 sg13g2_dfrbp_1
 Xn3  ens3 q3 off vdrv 0 sg13g2_nor2_1
 Xt3  vdd vdrv 0 ens3 clk3 wien_bench code=128

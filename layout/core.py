@@ -368,14 +368,13 @@ CODE_X = [8.2, 7.75, 6.52, 6.07, 5.62, 4.58, 4.13, 3.68]
 
 
 def slice_devices(i):
-    wn, wp = gen_arms.wn(i), gen_arms.wp(i)
     return {
         "ni": ("nmos", 0.3, "VSS", "cb"),
-        "n1": ("nmos", wn, "A", "p1"),
-        "p1": ("pmos", wp, "p1", "A"),
+        "n1": ("nmos", gen_arms.wn(i, 1), "A", "p1"),
+        "p1": ("pmos", gen_arms.wp(i, 1), "p1", "A"),
         "pi": ("pmos", 0.6, "VDD", "cb"),
-        "p2": ("pmos", wp, "VCM", "p2"),
-        "n2": ("nmos", wn, "p2", "VCM"),
+        "p2": ("pmos", gen_arms.wp(i, 2), "VCM", "p2"),
+        "n2": ("nmos", gen_arms.wn(i, 2), "p2", "VCM"),
     }
 
 

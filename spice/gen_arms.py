@@ -37,22 +37,24 @@ BOTTOM_PERIM = 27.5e-3   # fF/um of perimeter
 MIM_MARGIN = 0.6         # um of Metal5 around the MIM
 
 
-# Bit 0's gates are wider than they need be: their junctions load its plate, so that with
-# the smallest legal MIM its on-minus-off weight still fits under the 0.7 % step.
-BIT0_SWITCH_W = 0.3
+# Bit 0's shunt-arm gate is wider than it needs be. A plate's load to the rails weighs
+# against its bit in the shunt arm (the on switch puts it on VCM) and for it in the series
+# arm (on node A), so its junctions make bit 0 light enough, with the smallest legal MIM,
+# to fit under the 0.7 % step.
+BIT0_SHUNT_SWITCH_W = 0.6
 
 
-def wp(i):
+def wp(i, arm=1):
     """PMOS width of bit i's gate: Ron w Cbit <= 0.05 at slow_cold, where the PMOS alone
     conducts at vcm (about 28 kohm um); scales with weight from bit 3 up."""
-    if i == 0:
-        return BIT0_SWITCH_W
+    if i == 0 and arm == 2:
+        return BIT0_SHUNT_SWITCH_W
     return max(0.15, round(2.0 * 2 ** (i - 7), 3))
 
 
-def wn(i):
-    if i == 0:
-        return BIT0_SWITCH_W
+def wn(i, arm=1):
+    if i == 0 and arm == 2:
+        return BIT0_SHUNT_SWITCH_W
     return max(0.15, round(wp(i) / 2, 3))
 
 
@@ -84,8 +86,11 @@ def arm(tag, switch_to, fixed, fixed_to, out):
         p = f"p{tag}_{i}"
         for k in range(n):
             out.append(f"XC{tag}B{i}_{k} X {p} cap_cmim w={w:g}u l={l:g}u")
-        out.append(mos(f"XT{tag}N{i}", p, f"CODE{i}", switch_to, "VSS", "sg13_lv_nmos", wn(i)))
-        out.append(mos(f"XT{tag}P{i}", p, f"cb{i}", switch_to, "VDD", "sg13_lv_pmos", wp(i)))
+        arm_no = int(tag)
+        out.append(mos(f"XT{tag}N{i}", p, f"CODE{i}", switch_to, "VSS", "sg13_lv_nmos",
+                       wn(i, arm_no)))
+        out.append(mos(f"XT{tag}P{i}", p, f"cb{i}", switch_to, "VDD", "sg13_lv_pmos",
+                       wp(i, arm_no)))
         if ESTIMATED_LOADS:
             c = CW_PLATE_FIX + n * (CW_PLATE_UNIT * cap(w, l) + bottom_plate(w, l))
             out.append(f"Cw_{p} {p} VSS {c:.2f}f  $ estimated load: wire and bottom plates")

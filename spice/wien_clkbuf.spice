@@ -8,6 +8,11 @@
 * low with no runt. EN rising: the disabled comparator holds IN low, so the latch is open and
 * gate and ENH follow EN at once. At power-up with EN low, IN is low, the latch is open and
 * gate = 0: no hidden state.
+* An oscillator that stops with IN high (SINE above vcm: no IBIAS, or a stall) would keep the
+* latch holding and ENH high with EN low. A timer started by EN falling releases the latch
+* after about 4 us at tt, so ENH always falls. It is an rhigh and cap_cmim R C like the
+* oscillator's own, so it tracks the longest normal high phase (1.4 us at slow_cold, code
+* 255) over the corners and never cuts one short.
 * Logic of short sg13_lv devices; the only static current is leakage; at 1 MHz the
 * dynamic current is about C V f = (40 fF load + 25 fF inside) x 1.2 V x 1 MHz = 80 nA.
 * Junction areas: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u); stacked inner nodes the same.
@@ -28,7 +33,13 @@ XI2P  gate gb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XL2P1 l2p gate VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XL2P2 gb  inb  l2p VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XL2N2 gb  IN   l2n VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XL2N1 l2n gate VSS VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XL2N1 l2n gate l3n VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the timer cuts the keeper's pull-down, so the release below has nothing to fight
+XL2N3 l3n done_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* latch release: with EN low and the timer run out, gb is pulled high and gate, CLK and ENH
+* fall. EN rising turns it off at once, before the timer has reset.
+XK1   k1  EN     VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XK2   gb  done_b k1  VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * CLKB = NAND(IN, gate): series NMOS doubled in width so both edges match
 XN1N1 clkb IN   n1  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN1N2 n1   gate VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -45,9 +56,44 @@ XR1N2 enhb gate VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 * ENH driver: about 25 fF (enable wiring to three blocks and their switch gates)
 XO2N  ENH enhb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XO2P  ENH enhb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TIMER
+* EN low closes XTP and releases XTR: "timer" charges through 3.6 Mohm into 2 pF (R C =
+* 7.3 us at tt) and done_b falls as it passes the threshold inverter's trip point. EN high
+* empties it in about 10 ns. Neither state has a DC path. XTP at l=0.5u and XTR at minimum
+* length leak least.
+XTP   top   EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTR   timer EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 10 x 112 um of rhigh w=0.5u at 3.24 kohm/um: 3.6 Mohm
+XRT1  top r1    VSS rhigh w=0.5u l=112u
+XRT2  r1  r2    VSS rhigh w=0.5u l=112u
+XRT3  r2  r3    VSS rhigh w=0.5u l=112u
+XRT4  r3  r4    VSS rhigh w=0.5u l=112u
+XRT5  r4  r5    VSS rhigh w=0.5u l=112u
+XRT6  r5  r6    VSS rhigh w=0.5u l=112u
+XRT7  r6  r7    VSS rhigh w=0.5u l=112u
+XRT8  r7  r8    VSS rhigh w=0.5u l=112u
+XRT9  r8  r9    VSS rhigh w=0.5u l=112u
+XRT10 r9  timer VSS rhigh w=0.5u l=112u
+* 36.5 um square: 2.0 pF
+XCT   timer VSS cap_cmim w=36.5u l=36.5u
+* once run out, XTF lifts "timer" to VDD, so the R C's charging current (tens of nA for
+* several time constants) stops at once and the threshold inverter's slow crossing is cut short
+XTF   timer done_b k1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* threshold inverter: l=2u limits its crossbar current while "timer" ramps slowly
+XT1N  t1 timer VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XT1P  t1 timer VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* two inverters square the edge; the devices that are off during power-down (XT2N, XT3P)
+* take the length at which they leak least
+XT2N  t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XT2P  t2 t1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XT3N  done_b t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XT3P  done_b t2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * estimated wire loads (local routing, about 0.1 fF/um)
 Cw_in   IN   VSS 1f   $ comparator output to the three gates here, about 10 um
 Cw_gb   gb   VSS 0.5f $ latch node, about 5 um
 Cw_gate gate VSS 1f   $ latch output to NAND and NOR, about 10 um
 Cw_clkb clkb VSS 0.5f $ about 5 um
+Cw_done done_b VSS 1f $ timer to the latch, about 10 um
 .ends wien_clkbuf
