@@ -4,12 +4,14 @@
 #   make test     the project's tests: own unit tests, then signoff run on every
 #                 configuration in signoff/, then the pending list
 #   make bench B=NAME [CORNER=tt]   one bench at one corner while designing
+#   make codestep the code-step bench at slow_cold and fast_hot, outside CI
+#   make crossings   the crossed corners and the constant IBIAS, once, outside CI
 
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout margins signoff pending osc bench rtl logic clean
+.PHONY: test unit layout margins signoff pending osc bench codestep crossings rtl logic clean
 LOGIC_DIR ?= build/logic
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -39,6 +41,26 @@ osc:
 
 bench:
 	signoff sim signoff/wien.toml $(B) --corner $(CORNER)
+
+# two ngspice runs at once, because other work shares the machine; logs in build/codestep.
+# A failed corner does not stop the other one, but fails the target.
+codestep: layout
+	@rc=0; for c in slow_cold fast_hot; do \
+	  echo "== codestep at $$c"; \
+	  CODESTEP_WORKERS=2 signoff sim benches/codestep.toml codestep --corner $$c \
+	    --out build/codestep/$$c || rc=1; \
+	done; exit $$rc
+
+# each block's shortest bench at ss_hot, ff_cold and ff_hot_low, then ota and startup with a
+# constant IBIAS at the three corners; runs and logs in build/crossings. passives goes one
+# corner a call, because signoff refuses corners of different vdd on a deck with no supply.
+# A missed row does not stop the rest.
+CROSSINGS_BENCHES := ota cm comp bias iref_start cout pdown enhold clkgate startup
+
+crossings: layout
+	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner ss_hot,ff_cold,ff_hot_low -j 2 --out build/crossings/corners
+	-@for c in ss_hot ff_cold ff_hot_low; do signoff sim benches/crossings.toml passives --corner $$c --out build/crossings/passives_$$c; done
+	-signoff sim benches/crossings.toml ota_ibias startup_ibias --corner tt,slow_cold,fast_hot -j 2 --out build/crossings/ibias
 
 # the calibration logic and the model compile together (Icarus)
 rtl:

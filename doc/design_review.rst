@@ -1,25 +1,154 @@
-# wien: review table
+Design review
+=============
 
-Each finding of the design review of the plan (F1-F12), and each case of the second review
-of the plan (S1-S3: 1 the trim step's carries, 2 EN falling while CLK is high, 3 IBIAS in
-power-down), with the bench, row or test that covers it in this project. "Not yet"
-means nothing covers it now; the reason is given, and the open part stands in
-signoff/pending.
+The design review of wien found faults in three rounds: F1-F12 in the plan, S1-S3 in a
+second reading of the plan, and R1-R5 in the first whole circuit. Each row gives the
+failing case as the review worked it, its severity, the fix or the reason for none, and the
+bench, row or test that covers it now. Severity is high where the case breaks a binding row
+of the specification, medium where it eats the margin of one, and low where it costs a
+figure that gates nothing. A row or item still open stands in signoff/pending with its
+reason.
 
-| finding | what it asks | covered by | state |
-|---|---|---|---|
-| F1 | size with f = 1/(2 pi R C sqrt(1 + RL/R)); trim rows at tt | rows trim_top, trim_bottom, trim_step (bench trim, tt); bench ota prints its zero-phase frequency f0_mhz beside f_rc_mhz = 0.707/(2 pi R C) | covered |
-| F2 | constant-gm IBIAS; amp_mv at every corner; a constant IBIAS kept as a recorded crossing | benches/iref_cgm.spice feeds IBIAS in every deck (fixture wien_bench); bench calib prints amp_mv at each corner; bench iref_start shows the reference's start-up | amp_mv covered; the constant-IBIAS crossing: not yet (crossings are run once the corners close), listed |
-| F3 | ota read against vcm, loop cut at in+ | bench ota: the loop is cut at the OTA's in+ (wien_ota and wien_rc are separate instances in the bench), every ratio is taken against the real vcm node of wien_cm; rows ota_gain, loop_gain at three corners | covered; the cross-check with the growth rate in transient: not yet |
-| F4 | rppd share; calib prints the code; f_top at slow_cold and f_bottom at fast_hot | R1 R2 RL and Rref are rhigh + rppd (about 20% rppd); bench passives prints each resistor and capacitor at each corner; bench calib prints code and f_top_mhz, f_bottom_mhz at each corner | covered by printed figures (code 7 at slow_cold, 240 at fast_hot); the unlocked rows for f_top at slow_cold and f_bottom at fast_hot: not yet, listed. The range at tt misses trim_bottom (0.615 MHz); three attempts are recorded in docs/attempts/trim_bottom.md |
-| F5 | C_out <= 30 fF, no SINE port | wien_top has no SINE port; C_out estimated beside the devices in wien_core and wien_comp; rows trim_top, trim_bottom | covered for the schematic; the extracted value waits for the drawn core |
-| F6 | duty at the found code from calib; duty_mc at the tt 1 MHz code | row duty reads calib.duty_pct at the found code; row duty_mc runs bench clock at the reset code with 20 mismatch samples | covered |
-| F7 | search-time ledger <= 152 periods | ledger in the header of the calibration logic; row cal_model_time (bench calib, every corner); the logic bench checks at most 152 periods to done in every landing case and prints periods_typ | covered |
-| F8 | EN handling in the logic | en synchronised into clk_ref, FSM and counter held in reset while low, restart on rising (calibration logic); row logic_bench: cases en_low_mid_window, en_pulse_short, osc_never_starts, osc_stops; the clock is gated only after its high phase (wien_clkbuf, bench clkgate, rows en_fall_*) | covered |
-| F9 | reference qualification, watchdog, safe encoding, reset code | qualification window (11..86 counts) and watchdog (4 x 86 oscillator cycles) in the logic; default branch of the FSM returns to IDLE; reset code = the tt 1 MHz code (96, bench calib at tt); row logic_bench: cases no_reference, reference_stops, reference_runt; row logic_reset | covered, except per-period qualification inside the 16-period windows: not yet, listed (the one runt case passes, but a runt elsewhere in a window is not caught) |
-| F10 | code-change transient | one settle period per step in the logic; the model has a settling time constant (zero until measured) | the code-step bench: not yet, listed |
-| F11 | CI budget | calib runs its table in parallel (at most 3 ngspice at once); the whole-oscillator transient was timed first (docs/design-notes.md); .ci/run prints its wall time | covered for this part; the fault and extraction costs come with them |
-| F12 | vcm decoupling <= 5 pF | wien_cm: cmim decoupling within 5 pF; bench cm prints its settling time; row startup at slow_cold | covered |
-| S1 | trim_step skipped the carries 1->2, 3->4, 7->8, 15->16, 31->32; on-minus-off capacitance binary | bench trim measures the steps 0->1, 1->2, 3->4, 7->8, 15->16, 31->32, 63->64 and 127->128 (row trim_step); each bit's capacitor is sized from the loop's zero-phase frequency at codes 0, 2^i - 1 and 2^i, so its on-minus-off weight, not its drawn capacitance, is binary (spice/gen_arms.py) | covered; the case held for the first arms (bits weighed 0.79-0.92 of their drawn capacitance) |
-| S2 | EN falling while CLK is high | wien_clkbuf holds its enable (ENH) while CLK is high and gates after the falling edge; ENH drives wien_bias, wien_cm and wien_comp; bench clkgate drops EN from a flop of the microcontroller just after a rising CLK edge and just after a falling one, on the whole IP (own rows en_fall_runts, en_fall_pulses_after, en_fall_low_runts) | covered; a stopped oscillator with SINE above VCM holds the enable: open, listed |
-| S3 | power-down still drew IBIAS | wien_bias has a VDD port and an EN-driven series switch between IBIAS and its diode; bench pdown measures the whole IP with EN low, the IBIAS pin's current included (own row pdown, at most 50 nA at tt); bench bias the same for wien_bias alone | covered |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - RL pulls the frequency by 1/sqrt(1 + RL/R): sized with k = 0.9, f(0) is 1.31 MHz at
+       tt, not 1.65, and slow_cold's top is 0.82 MHz.
+     - high
+     - Sizing from f = 1/(2 pi R C sqrt(1 + r)) and loop gain Gm RL/(3 + r); the arms are
+       tuned on transients of the whole oscillator, never on 1/(2 pi R C).
+     - Rows trim_top, trim_bottom, trim_step (bench trim, tt, extracted core); bench ota
+       prints the loop's zero-phase frequency.
+   * - F2
+     - A fixed tail current spreads the gain 3.4 x over the corners and the sine clips on the
+       rails.
+     - high
+     - IBIAS is a constant-gm current whose Rref has R's make-up; the bench builds it
+       (benches/iref_cgm.spice) and shows its start-up.
+     - Bench calib prints amp_mv at every corner; bench iref_start; the constant-IBIAS case
+       in the crossings run (make crossings, recorded in the design notes).
+   * - F3
+     - The ota bench read the loop gain against ground; with vcm moving, a true 1.45 reads
+       1.14.
+     - medium
+     - The loop is cut at the OTA's INP (wien_ota and the network are separate drawn cells)
+       and every ratio is taken against the real vcm.
+     - Rows ota_gain, loop_gain (three corners) and core_loop_gain (the drawn core alone).
+   * - F4
+     - The trim range reaches the corners with almost no margin (fast_hot lands 0.1-0.8%
+       inside the 1.2% row at code 255).
+     - high
+     - A 22% rppd share in R1, R2, RL and Rref; the window set from transistor runs.
+     - Own rows f_top_slow_cold (>= 1.05 MHz), f_bottom_fast_hot (<= 0.95 MHz) and
+       code_inside (1..254 at every corner), from bench calib.
+   * - F5
+     - 40 fF on SINE shrinks f(0)/f(255) from 2.77 to 2.64.
+     - high
+     - No SINE port; C_out counted in the arms' fixed part, which is tuned with it in place.
+     - Own row c_out (bench cout, <= 30 fF); rows trim_top and trim_bottom on the extracted
+       core.
+   * - F6
+     - The duty budget summed to 12.5 points against 10, on a bench far from 1 MHz.
+     - medium
+     - Offset over amplitude <= 0.15 and asymmetry <= 20 ns; duty measured at the found code.
+     - Rows duty (calib, every corner) and duty_mc (bench clock, 20 mismatch samples).
+   * - F7
+     - The search-time ledger came to 155-164 periods against 163.8.
+     - high
+     - At most 152 periods, written in the logic's header.
+     - Row cal_model_time; the logic bench prints periods to done.
+   * - F8
+     - The logic had no EN input: EN low mid-search leaves a stale count and a wrong code
+       with done high.
+     - high
+     - en synchronised into clk_ref, the search held in reset while low and restarted on
+       its rise; CLK gated only after a falling edge.
+     - Row logic_bench (cases en_low_mid_window, en_pulse_short, osc_never_starts,
+       osc_stops); rows en_fall_runts, en_fall_pulses_after, en_fall_low_runts.
+   * - F9
+     - The crystal starts with runts and gaps; a window of the wrong length gives a wrong
+       code with done high.
+     - high
+     - Reference qualified before the search, watchdog, safe encoding, reset code at the tt
+       1 MHz code. Per-period qualification inside the windows is not built yet.
+     - Row logic_bench (no_reference, reference_stops, reference_runt), row logic_reset;
+       the rest stands in signoff/pending.
+   * - F10
+     - Switching the MSB in kicks X near its whole amplitude; the model changed f at once.
+     - medium
+     - One settle period a step in the logic; the code-step bench measures the count error
+       and the settling time constant for the model.
+     - Own row codestep_count in benches/codestep.toml, run by make codestep outside CI
+       (results in the design notes, drawn core, item 9).
+   * - F11
+     - The CI budget left out its largest costs (faults on calib, extraction).
+     - medium
+     - calib and trim run their codes in parallel; the model-moving fault aims at main_tt
+       (one corner); the layout fault at lvs; Magic's extraction timed first (seconds for
+       three cells).
+     - .ci/run prints its wall time.
+   * - F12
+     - 10 pF on vcm missed the 6 us settle budget at slow_cold.
+     - medium
+     - Superseded by R1: the charge-shared start (EN's edge puts vcm at 3/5 VDD at once)
+       removed the R C budget, so the decoupling grew to 154 pF.
+     - Bench cm prints its settling time; row startup at slow_cold.
+   * - S1
+     - trim_step skipped the carries 1->2 to 31->32; bits weighed 0.79-0.92 of their drawn
+       capacitance.
+     - high
+     - Every carry measured; each bit sized from its on-minus-off weight on the transients.
+     - Row trim_step (bench trim measures 0->1, 1->2, 3->4, 7->8, 15->16, 31->32, 63->64,
+       127->128).
+   * - S2
+     - EN falling while CLK is high cut a runt.
+     - high
+     - wien_clkbuf holds its enable (ENH) while CLK is high and gates after the falling
+       edge.
+     - Rows en_fall_runts, en_fall_pulses_after, en_fall_low_runts (bench clkgate).
+   * - S3
+     - Power-down still drew IBIAS.
+     - medium
+     - An EN-driven series switch between the IBIAS pin and the bias diode.
+     - Own row pdown (<= 50 nA at tt).
+   * - R1
+     - vcm's ripple compresses the trim range: 4.8 pF on vcm, f(255) 0.6149 MHz against
+       0.60.
+     - high
+     - vcm made an AC ground: 154 pF with the 2:3 split kept (38.5 pF and 77 pF still
+       compressed the range on the extracted core), and the arms' fixed capacitance moved
+       toward the series arm. trim_bottom stays pending: the three trim rows are met
+       together only on a knife's edge (attempts notes for trim_bottom).
+     - Rows trim_top, trim_bottom, trim_step on the extracted core; row startup and bench
+       cm at slow_cold.
+   * - R2
+     - cap_cmim's model has no bottom plate; the extracted core would miss trim_top.
+     - high
+     - The arms are tuned on the extracted core (Magic's capacitance), so the bottom plates
+       and the wiring are in every figure.
+     - Rows trim_top, trim_step and core_loop_gain on the extracted core.
+   * - R3
+     - An oscillator stopped with SINE above vcm keeps ENH high with EN low.
+     - high
+     - A timer in wien_clkbuf (2 pF of cap_cmim through 3.6 Mohm of rhigh) releases the
+       latch a few us after EN falls.
+     - Own rows hold_enh_fall, hold_idd, hold_idd_corners (bench enhold: a stall and a
+       missing IBIAS).
+   * - R4
+     - 30 mismatch samples at fast_hot read a loop gain of 1.21-1.34; 1.2 goes at 2 sigma.
+     - medium
+     - The stiffer vcm raised the loop gain.
+     - Own row loop_gain_mc (bench ota, 20 samples at fast_hot, every one >= 1.2).
+   * - R5
+     - SINE's estimated capacitance is 35 fF against F5's 30 fF.
+     - medium
+     - C_out is measured on the extracted OTA and resistors; its excess is counted in the
+       arms' fixed part, which is tuned with it in place.
+     - Own row c_out (bench cout).

@@ -224,3 +224,86 @@ def carry_steps(f_mhz):
                 raise MeasureError(f"bad frequency at code {c}: {f_mhz[c]}")
         steps[(a, b)] = 100.0 * (f_mhz[a] / f_mhz[b] - 1.0)
     return steps, max(abs(s) for s in steps.values())
+
+
+# ---- code step (bench codestep) -------------------------------------------------------
+
+def _check_wave(t, v):
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("waveform too short or columns of unequal length")
+    for x in list(t) + list(v):
+        if not math.isfinite(x):
+            raise MeasureError("waveform holds a value that is not finite")
+
+
+def count_rising(t, v, vth, t_from, t_to):
+    """Rising crossings of vth at t_from <= t < t_to, as the calibration's counter sees them
+    over its window. The waveform must cover the whole window."""
+    _check_wave(t, v)
+    if not t_from < t_to:
+        raise MeasureError(f"empty window {t_from} .. {t_to}")
+    if t[0] > t_from or t[-1] < t_to:
+        raise MeasureError(f"waveform {t[0]} .. {t[-1]} does not cover {t_from} .. {t_to}")
+    rise, _ = crossings(t, v, vth)
+    return sum(1 for x in rise if t_from <= x < t_to)
+
+
+def cycles_between(rise, t_from, t_to):
+    """Cycles elapsed from t_from to t_to, the phase read between the rising edges around
+    each end, so the count's quantisation drops out."""
+    def phase(t):
+        for k in range(len(rise) - 1):
+            if rise[k] <= t < rise[k + 1]:
+                return k + (t - rise[k]) / (rise[k + 1] - rise[k])
+        raise MeasureError(f"no rising edges on both sides of {t}")
+
+    if not t_from < t_to:
+        raise MeasureError(f"empty window {t_from} .. {t_to}")
+    return phase(t_to) - phase(t_from)
+
+
+def settle_tau(rise, t_step, n_settled=32, floor_sigmas=4.0, skip=1, tail=0.05):
+    """Time constant of the clock period's settling after a code step, and the settled period.
+
+    Each full cycle after the step is compared with the settled period (the median of the
+    last n_settled), d_k = p_k / p_set - 1, and ln|d_k| is fitted against time by least
+    squares weighted by d_k^2. The fit leaves out the cycle that holds the step and the next
+    skip cycles, because the plates' kick on X moves the next comparator edge once, a phase
+    jump rather than settling. It ends at the first cycle whose |d_k| falls below tail times
+    the first fitted one or into the noise band (floor_sigmas times the rms of the settled
+    cycles' d), so a slow residue of a few ppm does not set the figure in place of the main
+    decay. With fewer than three cycles to fit, one period is returned.
+    """
+    if any(not math.isfinite(x) for x in rise):
+        raise MeasureError("edge time not finite")
+    for i in range(1, len(rise)):
+        if not rise[i] > rise[i - 1]:
+            raise MeasureError(f"edge times not increasing at edge {i}")
+    after = [x for x in rise if x > t_step]
+    if len(after) < 2 * n_settled + 2:
+        raise MeasureError(f"only {len(after)} rising edges after the step at {t_step}")
+    per = [after[i + 1] - after[i] for i in range(len(after) - 1)]
+    last = sorted(per[-n_settled:])
+    p_set = 0.5 * (last[(n_settled - 1) // 2] + last[n_settled // 2])
+    dev = [p / p_set - 1.0 for p in per]
+    sigma = math.sqrt(sum(d * d for d in dev[-n_settled:]) / n_settled)
+    floor = max(floor_sigmas * sigma, 1e-9)
+    pts = []
+    for k, d in enumerate(dev[:-n_settled]):
+        if k < skip:
+            continue
+        if not pts:
+            floor = max(floor, tail * abs(d))
+        if abs(d) <= floor:
+            break
+        pts.append((0.5 * (after[k] + after[k + 1]) - t_step, math.log(abs(d)), d * d))
+    if len(pts) < 3:
+        return p_set, p_set
+    sw = sum(w for _, _, w in pts)
+    mt = sum(w * t for t, _, w in pts) / sw
+    my = sum(w * y for _, y, w in pts) / sw
+    stt = sum(w * (t - mt) ** 2 for t, _, w in pts)
+    sty = sum(w * (t - mt) * (y - my) for t, y, w in pts)
+    if not stt > 0 or not sty < 0:
+        raise MeasureError("the period after the step does not decay towards the settled one")
+    return -stt / sty, p_set

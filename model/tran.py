@@ -88,3 +88,77 @@ def run_many(codes, vdd, outdir, settle_us, periods, workers):
     with cf.ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {c: ex.submit(run_code, c, vdd, outdir, settle_us, periods) for c in codes}
         return {c: futs[c].result() for c in codes}
+
+
+# ---- code step (bench codestep) -------------------------------------------------------
+
+STEP_COLUMNS = 4   # time, CLK, X, SINE
+
+
+def step_deck(code_a, code_b, vdd, header, netlist, t_step_us, t_stop_us):
+    pdk = env("PDK_ROOT")
+    bits = []
+    for i in range(8):
+        a, b = (code_a >> i & 1) * vdd, (code_b >> i & 1) * vdd
+        if a == b:
+            bits.append(f"Vc{i} s{i} 0 {a:.4f}")
+        else:
+            bits.append(f"Vc{i} s{i} 0 pwl(0 {a:.4f} {t_step_us}u {a:.4f} "
+                        f"{t_step_us + 0.001:.3f}u {b:.4f})")
+    drivers = [f"Xc{i} vdrv 0 s{i} c{i} wien_drv" for i in range(8)]
+    return f"""* wien_top stepped from code {code_a} to {code_b} at {t_step_us} us, {vdd} V
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/wien_top.spice
+.include {ROOT}/spice/wien_core.spice
+.include {ROOT}/benches/iref_cgm.spice
+.include {ROOT}/benches/fixture.spice
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-4
+* wien_bench with the code's flops stepping: every bit that changes gets a 1 ns edge at the
+* same instant, into the fixture's two kit inverters
+Vdd vdd 0 pwl(0 0 1u {vdd:.4f})
+Vdrv vdrv 0 pwl(0 0 1u {vdd:.4f})
+Ven en_s 0 pwl(0 0 6u 0 6.001u {vdd:.4f})
+{chr(10).join(bits)}
+Xref vdd 0 ibias iref_cgm
+Xen vdrv 0 en_s en wien_drv
+{chr(10).join(drivers)}
+Xdut vdd 0 en ibias c7 c6 c5 c4 c3 c2 c1 c0 clk wien_top
+Xload vdrv 0 clk wien_clkload
+.nodeset v(xdut.xbuf.gate)=0
+.control
+set num_threads=1
+set wr_singlescale
+save v(clk) v(xdut.xcore.x) v(xdut.sine)
+tran 2n {t_stop_us:.3f}u 0 2n
+wrdata step.txt v(clk) v(xdut.xcore.x) v(xdut.sine)
+let t_last = time[length(time) - 1]
+echo "t_last = $&t_last"
+.endc
+.end
+"""
+
+
+def run_step(code_a, code_b, vdd, outdir, t_step_us, t_stop_us):
+    """Run the code step a -> b in its own folder; return the columns (time, CLK, X, SINE)."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    d = os.path.join(outdir, f"step{code_a:03d}_{code_b:03d}")
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "run.sp"), "w") as f:
+        f.write(step_deck(code_a, code_b, vdd, header, netlist, t_step_us, t_stop_us))
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(d, "run.log"), "w") as f:
+        f.write(log)
+    name = f"step {code_a} -> {code_b}"
+    if p.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed at {name} (see {d}/run.log)")
+    for bad in ("Error", "error:", "Timestep too small", "failed"):
+        if bad in log:
+            raise measure.MeasureError(f"ngspice at {name}: '{bad}' in {d}/run.log")
+    t_last = measure.parse_figures(log, ["t_last"])["t_last"]
+    if t_last < 0.999e-6 * t_stop_us:
+        raise measure.MeasureError(f"{name} stopped at {t_last * 1e6:.3f} us, before "
+                                   f"{t_stop_us} us (see {d}/run.log)")
+    return measure.read_columns(os.path.join(d, "step.txt"), STEP_COLUMNS)

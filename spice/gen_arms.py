@@ -5,26 +5,27 @@ lead-lag network with their transmission gates and per-bit inverters.
 C(code) = C0_eff + code Cu in both arms, one code. A bit's weight is its on-minus-off
 capacitance: an off bit still adds its capacitor in series with its floating plate's
 parasitic, so each bit's capacitor is sized from the oscillator's frequency at codes 0,
-2^i - 1 and 2^i (every carry step just under 0.7 % at tt). Bit 0 is one MIM, every other
-bit and each fixed part two equal MIMs, placed about the array's centre; few MIMs keep the
-plate wiring short.
+2^i - 1 and 2^i (every carry step just under 0.7 % at tt), on the extracted core. Bits 0
+and 1 are one MIM each, every other bit and each fixed part two equal MIMs, placed about
+the array's centre; few MIMs keep the plate wiring short. A MIM's aspect trims its bit finer
+than the 5 nm grid of its sides.
 """
 import pathlib
 
 # FIXED PARTS: (instances, w, l) in um
-C1_FIXED = (2, 10.015, 10.015)     # series arm, X to A
-C2_FIXED_VSS = (2, 7.815, 7.815)   # shunt arm, X to VSS
+C1_FIXED = (2, 10.010, 10.010)     # series arm, X to A
+C2_FIXED_VSS = (2, 6.930, 6.930)   # shunt arm, X to VSS
 
 # BITS: (instances, w, l) in um
 BITS = {
-    0: (1, 1.140, 1.140),
-    1: (2, 1.180, 1.180),
-    2: (2, 1.720, 1.725),
-    3: (2, 2.475, 2.480),
-    4: (2, 3.535, 3.540),
-    5: (2, 5.030, 5.035),
-    6: (2, 7.155, 7.155),
-    7: (2, 10.160, 10.165),
+    0: (1, 1.165, 1.165),
+    1: (1, 1.655, 1.660),
+    2: (2, 1.675, 1.675),
+    3: (2, 2.335, 2.490),
+    4: (2, 3.380, 3.535),
+    5: (2, 4.830, 5.020),
+    6: (2, 7.015, 7.015),
+    7: (2, 9.875, 10.075),
 }
 
 # Estimated loads until the arms are drawn: a plate's wire to its switch, and the bottom
@@ -41,7 +42,7 @@ MIM_MARGIN = 0.6         # um of Metal5 around the MIM
 # against its bit in the shunt arm (the on switch puts it on VCM) and for it in the series
 # arm (on node A), so its junctions make bit 0 light enough, with the smallest legal MIM,
 # to fit under the 0.7 % step.
-BIT0_SHUNT_SWITCH_W = 0.6
+BIT0_SHUNT_SWITCH_W = 1.00
 
 
 def wp(i, arm=1):

@@ -4,8 +4,8 @@
 * VCM is held at VSS by an NMOS driven from EN through an inverter, and only leakage flows.
 * The decoupling is split between VSS and a buffered EN, so that EN's edge sets VCM near
 * its final value at once (see below).
-* Budgets (the architecture, section Blocks): <= 1.2 uA at tt, Thevenin R x C <= 2 us at
-* slow_cold; VCM returns the OTA's signal current (RL and the shunt arm), so R_th ~ 240 kohm.
+* Budgets (the architecture, section Blocks): <= 1.2 uA at tt, VCM settled within the start-up
+* budget at slow_cold; VCM returns the OTA's signal current (RL and the shunt arm), so R_th ~ 240 kohm.
 .subckt wien_cm VDD VSS EN VCM
 * Switches, about 1.7 kohm (PMOS) and 1 kohm (NMOS) on, |Vgs| = VDD: under 0.3 % of the
 * 1 Mohm divider. The ratio error (0.4 Ron_n - 0.6 Ron_p) / R_total is about -0.06 %:
@@ -21,30 +21,37 @@ XRT2 t1  VCM VSS rhigh w=0.5u l=62.5u
 XRB1 VCM b1  VSS rhigh w=0.5u l=62.5u
 XRB2 b1  b2  VSS rhigh w=0.5u l=62.5u
 XRB3 b2  bot VSS rhigh w=0.5u l=62.5u
-* Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): five
-* cap_cmim units of 71.55u x 71.55u (7.7 pF each), 38.5 pF in all. VCM returns the OTA's
-* signal current, so it must be an AC ground for the loop: 4.8 pF let it move by about a
-* fifth of the sine and compressed the trim range by 2.6 %, 19 pF still by 1.4 %. While disabled both plates of every unit
-* sit at VSS; when EN rises, EN_H lifts the three upper units' plates by VDD and puts VCM
-* at once at 3/5 VDD, the divider's own ratio, so the divider only trims the small rest.
-XCL1 VCM VSS  cap_cmim w=71.55u l=71.55u
-XCL2 VCM VSS  cap_cmim w=71.55u l=71.55u
-XCH1 VCM EN_H cap_cmim w=71.55u l=71.55u
-XCH2 VCM EN_H cap_cmim w=71.55u l=71.55u
-XCH3 VCM EN_H cap_cmim w=71.55u l=71.55u
-* EN_H driver: 23 pF through about 10 kohm (PMOS) is a 0.25 us edge; l=0.5u for the PMOS and
-* minimum length for the NMOS keep the off leakage low (see the EN inverter).
-XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): ten
+* cap_cmim units of 101.2u x 101.2u (15.4 pF each), 154 pF in all, so that VCM is an AC
+* ground for the loop, whose signal current (RL and the shunt arm) returns through it: 4.8 pF
+* compressed the trim range by 2.6 %, and 38.5 pF and 77 pF still compressed it on the
+* extracted core (design notes, the drawn core). While disabled both plates
+* of every unit sit at VSS; when EN rises, EN_H lifts the six upper units' plates by VDD and
+* puts VCM at once at 3/5 VDD, the divider's own ratio, so the divider (R_th C = 37 us) only
+* trims the small rest.
+XCL1 VCM VSS  cap_cmim w=101.2u l=101.2u
+XCL2 VCM VSS  cap_cmim w=101.2u l=101.2u
+XCL3 VCM VSS  cap_cmim w=101.2u l=101.2u
+XCL4 VCM VSS  cap_cmim w=101.2u l=101.2u
+XCH1 VCM EN_H cap_cmim w=101.2u l=101.2u
+XCH2 VCM EN_H cap_cmim w=101.2u l=101.2u
+XCH3 VCM EN_H cap_cmim w=101.2u l=101.2u
+XCH4 VCM EN_H cap_cmim w=101.2u l=101.2u
+XCH5 VCM EN_H cap_cmim w=101.2u l=101.2u
+XCH6 VCM EN_H cap_cmim w=101.2u l=101.2u
+* EN_H driver: 92 pF through about 2.5 kohm (PMOS w=4u) is a 0.25 us edge; l=0.5u for the
+* PMOS and minimum length for the NMOS keep the off leakage low (see the EN inverter).
+XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNL EN_H EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * EN inverter, sized for leakage (it drives two gates): sg13_lv_nmos leaks least at minimum
 * length (1.9 nA/um at fast_hot against 13 nA/um at l=0.5u), sg13_lv_pmos at l=0.5u.
 XMPI EN_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMNI EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* Hold VCM at VSS while disabled (no floating node); discharges 4.8 pF in well under 1 us.
+* Hold VCM at VSS while disabled (no floating node); about 10 kohm on, 154 pF in 1.5 us.
 XMNH VCM EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * Estimated wire loads (about 0.1 fF/um):
 Cw_enb EN_B VSS 2f   $ inverter to four gates, about 20 um
-Cw_enh EN_H VSS 3f   $ driver to the three upper cmim units
+Cw_enh EN_H VSS 10f  $ driver to the six upper cmim units, about 100 um
 Cw_top top  VSS 1f   $ switch to the divider
 Cw_bot bot  VSS 1f
 .ends wien_cm

@@ -1,8 +1,10 @@
 # wien: design notes
 
 Each design failure met while building the circuit, with its cause and fix, and the
-measurements taken before sizing. Figures name the run that made them; all are from the
-schematic (no block is drawn yet) unless a line says model.
+measurements taken before sizing. Figures name the run that made them. The OTA, the
+resistors and both trim arms are drawn (layout/core.py); a figure says "extracted" where
+those three cells ran as extracted from their layout, "schematic" where the whole circuit ran
+from its hand-written netlists, and "model" for the real-number model.
 
 ## Before sizing
 
@@ -193,3 +195,72 @@ From the benches calib, startup, clock, clkgate and logic, at the corners named,
    ramp included; 0.14 V is a quarter of the supply at that instant, below any gate's
    threshold. Fix: runts are counted from 1 us, once the supplies are up. The glitch itself
    stays a fact of power-up with EN low at slow_cold.
+
+### The drawn core (wien_ota, wien_res, wien_arms) and vcm
+
+From the benches trim, ota, cout, enhold, cm, startup and codestep, trial copies of the ota
+and trim benches, and the crossings (`make crossings`), with the OTA, resistors and arms
+extracted (layout/core.py, Magic through signoff) and the other blocks on the schematic.
+
+1. vcm was not an AC ground (design review R1). The OTA's signal current (RL and the shunt
+   arm) returns through wien_cm; with 4.8 pF vcm swung 133 mV peak to peak at tt and the
+   period grew less than linearly with the code, so the trim range fell short (f(255)
+   0.6149 MHz). Fix: more decoupling with the 2:3 split kept (EN's edge still sets vcm at
+   3/5 VDD at once by charge sharing): 38.5 pF met the trim rows on the schematic, but not
+   once the arms were drawn (item 2). Extracted, one part idealised at a time in a trial AC
+   copy of the ota bench: vcm held by 1 uF lifted eff (the share of the single-bit
+   period steps that code 255 keeps) from 0.9848 to 0.9935; three times wider switches
+   changed nothing; 30 fF more from node a to VSS cost 0.0028 and from SINE to VSS 0.0018.
+   77 pF: eff 0.9889; 154 pF: 0.9913. wien_cm now carries 154 pF (ten 101.2 um cap_cmim
+   units, 4 to VSS and 6 to EN_H) and EN_H's driver is 4 um wide. Every try is in the
+   attempts notes for trim_bottom.
+2. Bottom plates and wiring of the drawn arms (R2) moved every carry: the arms tuned on the
+   schematic gave f(0) 1.6571 and f(255) 0.6094 MHz extracted after a first retune (tran,
+   tt). The arms are tuned on the extracted core since; bit 0, at the smallest legal MIM
+   (1.14 um), came out too heavy, and its shunt-arm gate is widened (1 um) so that its
+   junctions lighten its on-minus-off weight.
+3. The fixed parts' split sets the curvature as well as f(0): moving capacitance from the
+   shunt arm's fixed part (X to VSS) to the series arm's (a to X) raises eff (154 pF, AC:
+   9.785/7.635 um 0.9913, 10.6/7.0 um 0.9925, 11.3/6.2 um 0.9906) and the loop gain (1.50 to
+   1.60 at tt, AC). The arms now use 10.01/6.93 um (two MIMs each).
+4. The carries jump by up to 0.03 points for a 5 nm step of one bit's MIM, because the drawn
+   arms move with every size; the last retunes landed f(255) at 0.60005 MHz with a carry at
+   0.710 %, and 0.5989 MHz with a carry at 0.726 % (tran, tt).
+5. SINE's capacitance (R5): the bench cout reads 37.7 fF at tt on the extracted OTA and
+   resistors with the comparator's input (34.1 slow_cold, 48.3 fast_hot; 44.2 at ss 85 C
+   1.08 V), over the 30 fF budget of F5. The OTA's pair drains and the comparator's input
+   make most of it; it is counted in the arms' fixed part, which was tuned with it in place,
+   and stands as a miss on the pending list.
+6. Held enable (R3). With EN low, a stopped oscillator with SINE above vcm kept the clock
+   buffer's latch holding and ENH high (bench comp's operating point). Fix: a timer in
+   wien_clkbuf (2 pF of cap_cmim charged through 3.6 Mohm of rhigh once EN falls) releases
+   the latch. Bench enhold (a stall with SINE above vcm, and a missing IBIAS): ENH falls
+   4.13 us after EN at tt, 6.91 us at slow_cold, 2.42 us at fast_hot; 5.8 nA after it at tt.
+7. Latch-up spacing: layout/margins.py reads the worst distance from N+ outside a well to a
+   substrate tie as 9.5 um in the OTA and 10.2 um in the arms (rule LU.b: 20 um). The kit's
+   DRC deck run by signoff reports no wide-metal spacing rule, so margins.py's own wide-metal
+   figures stand for it (pending, reason 'tool:').
+8. The arms are drawn as two columns of MIMs beside one column of switches, with each
+   bit's two MIMs placed about the array's centre, but without a ring of dummy MIMs and not
+   in common centroid across the two arms: a departure from the plan that stands on the
+   pending list. The resistors are common centroid with dummies; the pair and mirror are
+   interdigitated with dummies.
+9. Code steps (F10, `make codestep`, with 77 pF on vcm and the arms before their last
+   retune): at slow_cold the count over the 16 reference periods after one settle period
+   differs from the static count by 0.069 (127 -> 128 and 0 -> 128) and 0.003 (128 -> 64);
+   the period settles with a time constant of 1.82 us. At fast_hot: 0.033 (127 -> 128,
+   0 -> 128) and 0.183 (128 -> 64), time constants 6.4-8.3 us. Row codestep_count (at most
+   1) is met at both; the settled frequency after a step and the static one differ by up to
+   6.5e-5 (1.380510 against 1.380420 MHz at fast_hot), the size of the transients' own
+   scatter (item 4).
+10. Crossings (`make crossings`, with 77 pF on vcm and the arms before their last retune):
+   at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs and ff 85 C 1.08 V bcs every block's bench ran
+   and its rows held except: the comparator-and-clock-gate bench clkgate at ff -40 C stopped
+   ("timestep too small" at a flop's internal node, numerical, as note 6 of wien_comp);
+   the power-down current at ff 85 C 1.08 V reads 146 nA (the 50 nA goal is set at tt; the
+   corner bound of hold_idd_corners, 500 nA, holds); c_out 44.2 fF at ss 85 C; the loop
+   gain over 20 mismatch samples at ss 85 C is 1.206 at worst (at least 1.2). With a
+   constant IBIAS instead of the constant-gm reference, the OTA's gain at fast_hot falls to
+   3.32 and the loop gain to 0.99: the oscillator does not hold a steady swing there (bench
+   startup_ibias: its last periods are not regular). The IP needs a constant-gm IBIAS, as
+   the architecture plans; this stands on the pending list as a listed crossing.

@@ -111,3 +111,61 @@ bit sized apart) so all carries can sit at 0.697-0.699 %.
 - gen_arms.py: C1_FIXED = (2, 10.915, 10.915); C2_FIXED_VSS = (3, 6.900, 6.900); BITS
   0: (1, 1.245, 1.235), 1: (2, 1.290, 1.285), 2: (4, 1.310, 1.305), 3: (8, 1.325, 1.315),
   4: (1, 5.460, 5.455), 5: (2, 5.475, 5.470), 6: (4, 5.485, 5.485), 7: (8, 5.505, 5.495).
+
+## Attempts at the cause: vcm as an AC ground, then the drawn core
+
+Design review R1 names the cause found above: vcm moves with the OTA's signal current (133 mV
+peak to peak under the sine at tt with 4.8 pF). The attempts below make vcm stiffer with the
+2:3 split of wien_cm kept, then retune the arms. From attempt 5 on, the OTA, the resistors
+and both arms are drawn (layout/core.py) and every figure is on the extracted core (Magic's
+capacitance extraction through signoff), the other blocks on the schematic. tran = the trim
+bench at tt (16 codes, `signoff sim signoff/wien.toml trim --corner tt` on a trial copy of the
+project); AC = a trial copy of the ota bench at the 16 codes (zero-phase frequency). eff =
+(T255/T0 - 1) / sum(T(2^i)/T0 - 1): 1 when the period is affine in the switched capacitance.
+fac = (ratio - 1) / (lin - 1), where lin is the ratio that the measured carries would give if
+the period were affine in the code; trim_bottom with f(0) at 1.65 MHz and every carry at
+0.698 % needs fac >= 0.9661.
+
+### Attempt 4: 38.5 pF on vcm (schematic) - met on the schematic, lost on extraction
+wien_cm's decoupling from 4.8 pF to 38.5 pF (five cap_cmim 71.55 um units, 2:3 between VSS and
+the buffered EN), arms retuned on the schematic: f(0)/f(255) rose from 2.69 to 2.77, which
+meets the three trim rows on the schematic (the log of that run was not kept). With the
+arms drawn, their bottom plates and wiring (design review R2) moved every carry; the arms
+were retuned on the extracted core (attempt 5).
+
+### Attempt 5: the extracted core, arms retuned - MISSED
+38.5 pF on vcm; bits and fixed parts retuned from tran runs on the extracted core.
+tran: f(0) 1.6571, f(255) 0.6094, ratio 2.719, step_pct 0.704 (carries 0.690 0.704 0.683
+0.688 0.681 0.686 0.687 0.681); eff 0.985, fac 0.954.
+AC on the extracted core, one part idealised at a time: eff 0.9848; vcm held by 1 uF: 0.9935;
+switches three times wider: no change (their on-resistance is not the cause); 30 fF added
+between a and X: +0.0010, from X to VSS: -0.0007, from SINE to VSS: -0.0018, from a to VSS:
+-0.0028. So vcm's motion is still the largest part, and the parasitics at a and SINE (the
+series arm's switches, R1's end, C_out) the rest.
+
+### Attempt 6: 77 pF on vcm, bit 1 as one MIM - MISSED
+Ten 71.55 um units (4 to VSS, 6 to EN_H), EN_H's driver PMOS 2 um; bit 1 as a single
+1.615 um MIM (less plate wiring); arms not retuned.
+AC: eff 0.9889, fac 0.959 (f(0) 1.687, ratio 2.663).
+tran: f(0) 1.6369, f(255) 0.6002, ratio 2.7275, step_pct 0.757 (carries 0.681 0.648 0.741
+0.751 0.750 0.756 0.757 0.746); fac 0.962. With the carries brought to 0.698 this gives a ratio
+of about 2.746: f(255) 0.601 at f(0) 1.65.
+
+### Attempt 7: 154 pF on vcm, fixed parts moved from the shunt arm to the series arm
+Ten cap_cmim units of twice the area (15.4 pF each, same split), EN_H's driver PMOS 4 um.
+AC, 77 pF, fixed parts (series, shunt-to-VSS, two MIMs each, um): 9.785/7.635 eff 0.9886;
+10.6/7.0 eff 0.9902 (loop gain 1.60 at tt against 1.49); 9.0/8.3 eff 0.9836 (1.36).
+AC, 154 pF: 9.785/7.635 eff 0.9913; 10.6/7.0 0.9925 (fac 0.9676); 10.2/7.35 0.9923;
+11.3/6.2 0.9906 (past the optimum). A larger series part raises beta and the loop gain.
+tran, 154 pF, 10.4/7.2, arms as attempt 6: f(0) 1.5642, f(255) 0.5863, ratio 2.668, carries
+0.640-0.780; fac 0.9675.
+Fixed parts scaled together (10.08/6.975, then 10.01/6.93) to bring f(0) back to 1.65 MHz, and
+bits retuned from each tran (per-carry Jacobi steps on the 5 nm grid):
+- i3: f(0) 1.6357, f(255) 0.5979, ratio 2.7358, step_pct 0.708.
+- i4: f(0) 1.6515, f(255) 0.60005, ratio 2.7523, step_pct 0.710 (carries 0.696 0.694 0.693
+  0.698 0.710 0.697 0.699 0.704).
+- i5: f(0) 1.6511, f(255) 0.5989, ratio 2.7570, step_pct 0.726 (carries 0.696 0.697 0.697
+  0.708 0.693 0.726 0.693 0.703).
+The carries move by up to 0.03 points for a 5 nm step of one bit (the drawn arms move with
+each size), so with fac about 0.967 the three rows are met together only where every carry
+lands within 0.697-0.700 %.
