@@ -58,26 +58,27 @@ open items):
 
 ## Tools it needs
 
-`signoff` (the project's sign-off command: `signoff help`), ngspice, Icarus Verilog, Python 3,
-GNU make, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2
-kit under `$PDK_ROOT`. `signoff run` ends with one line: only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+`signoff` (the project's sign-off command: `signoff help`), ngspice, KLayout (with its Python
+module for python3), Magic and Netgen (which signoff drives for the drawn core), Icarus
+Verilog, Python 3, GNU make, Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one line:
+only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
 ## Files
 
 | path | what |
 |---|---|
-| spice/ | the analog blocks, one a file, hand-written: wien_core (OTA, resistors, trim arms), wien_cm, wien_bias, wien_comp, wien_clkbuf, and wien_top, which joins them |
+| spice/ | the analog blocks, one a file, hand-written: wien_ota, wien_res and wien_arms (the core's three drawn cells; wien_arms.spice is typed out by gen_arms.py beside it), wien_core (joins them), wien_cm, wien_bias, wien_comp, wien_clkbuf, and wien_top |
+| layout/ | core.py (KLayout script that draws the core's three cells from the kit's device cells into build/gds), margins.py (own measurement of the LU.b distance and the wide-metal spacings on the drawn core) |
 | rtl/wien_cal.sv | the calibration logic (successive approximation; its search-time ledger is in its header) |
-| model/ | wien_osc_model.sv (real-number model), tb_calib.sv, calib.py (the command bench calib), measure.py |
-| benches/ | ngspice decks: calib's fixture, startup, clock, trim, ota, vsens, passives, block benches (comp, clkgate, cm, bias, iref_start) and the bench's constant-gm reference iref_cgm |
+| model/ | wien_osc_model.sv (real-number model), tb_calib.sv, calib.py (the command bench calib), tran.py and measure.py (transient runs and their measurements) |
+| benches/ | ngspice decks and command benches: calib's fixture, startup, clock, trim, ota, cout, vsens, enhold, pdown, block benches (comp, clkgate, cm, bias, iref_start, passives), the bench's constant-gm reference iref_cgm; codestep and crossings (run by make, outside CI) |
 | flow/ | the calibration logic through the kit's stock OpenROAD flow: config.mk, SDC, run.sh (bench flow), report.tcl (slack at the slow and fast corners) |
-| signoff/ | wien.toml (benches and own rows), wien.limits.toml (the locked limits, unchanged), pending |
-| docs/ | datasheet.md, design-notes.md (design failures, causes and fixes), review.md (the review table) |
-| tests/ | unit tests of the project's own measurement code (test_measure.py), own inputs (cases/: model tables of the logic bench), planted faults (faults/) |
+| signoff/ | wien.toml (the whole IP: benches and own rows), core.toml (the drawn core: DRC, LVS, extraction, its loop gain), the locked limits files, unchanged, and pending |
+| doc/ | datasheet.md, design-notes.md (design failures, causes and fixes), design_review.rst (the review table), attempts/ (recorded attempts at a missed row), the datasheet's plots |
+| tests/ | unit tests of the project's own measurement code, own inputs (cases/), planted faults (faults/) |
 
-Block benches that no row reads (comp, cm, bias, iref_start, passives) run one at a time:
-`make bench B=cm CORNER=slow_cold`. The design notes (docs/design-notes.md) hold each design
-failure met, with its cause and fix; docs/review.md maps each finding of the design review to
-the bench, row or test that covers it.
+Block benches that no row reads run one at a time: `make bench B=cm CORNER=slow_cold`. The
+code-step bench and the crossed corners are make targets outside CI (`make codestep`,
+`make crossings`); their figures are in the design notes.

@@ -245,22 +245,29 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    in common centroid across the two arms: a departure from the plan that stands on the
    pending list. The resistors are common centroid with dummies; the pair and mirror are
    interdigitated with dummies.
-9. Code steps (F10, `make codestep`, with 77 pF on vcm and the arms before their last
-   retune): at slow_cold the count over the 16 reference periods after one settle period
-   differs from the static count by 0.069 (127 -> 128 and 0 -> 128) and 0.003 (128 -> 64);
-   the period settles with a time constant of 1.82 us. At fast_hot: 0.033 (127 -> 128,
-   0 -> 128) and 0.183 (128 -> 64), time constants 6.4-8.3 us. Row codestep_count (at most
-   1) is met at both; the settled frequency after a step and the static one differ by up to
-   6.5e-5 (1.380510 against 1.380420 MHz at fast_hot), the size of the transients' own
-   scatter (item 4).
-10. Crossings (`make crossings`, with 77 pF on vcm and the arms before their last retune):
-   at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs and ff 85 C 1.08 V bcs every block's bench ran
-   and its rows held except: the comparator-and-clock-gate bench clkgate at ff -40 C stopped
-   ("timestep too small" at a flop's internal node, numerical, as note 6 of wien_comp);
-   the power-down current at ff 85 C 1.08 V reads 146 nA (the 50 nA goal is set at tt; the
-   corner bound of hold_idd_corners, 500 nA, holds); c_out 44.2 fF at ss 85 C; the loop
-   gain over 20 mismatch samples at ss 85 C is 1.206 at worst (at least 1.2). With a
-   constant IBIAS instead of the constant-gm reference, the OTA's gain at fast_hot falls to
-   3.32 and the loop gain to 0.99: the oscillator does not hold a steady swing there (bench
-   startup_ibias: its last periods are not regular). The IP needs a constant-gm IBIAS, as
-   the architecture plans; this stands on the pending list as a listed crossing.
+9. Code steps (F10, `make codestep`, on this design). Count over the 16 reference periods
+   after one settle period against the static count at the new code: slow_cold 0.372
+   (127 -> 128), -0.628 (0 -> 128), 0.133 (128 -> 64); fast_hot 0.199, 0.199, 0.335. Row
+   codestep_count (at most 1) is met at both. The period settles slowly: the fitted time
+   constants are 46-89 us at slow_cold and 15 us at fast_hot, against 1.8 us and 6.4-8.3 us
+   with 77 pF on vcm (same bench, earlier run): a code step moves the OTA's mean current
+   into vcm, which then settles through the divider's R_th C (37 us at tt with 154 pF).
+   The settled frequency after a step and the static one differ by up to 5e-4 at fast_hot
+   (1.384754 against 1.384040 MHz), so the static runs (36 us of settling) are not settled
+   to that level either.
+10. Crossings (`make crossings`, on this design): at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs
+   and ff 85 C 1.08 V bcs every block's bench ran and its rows held except: the power-down
+   current at ff 85 C 1.08 V reads 146 nA, 144 nA after a held stall (the 50 nA goal is set
+   at tt; hold_idd_corners' 500 nA corner bound holds), and c_out reads 42.3 fF at ss 85 C.
+   Loop gain at ss 85 C 1.314, 1.270 at worst over 20 mismatch samples; start-up 1.11 us at
+   worst (ff -40 C). With 77 pF on vcm the clock-gate bench had stopped at ff -40 C
+   ("timestep too small" at a flop's node in the bench); on this design it ran, its rows
+   met. With a constant IBIAS instead of the constant-gm reference (0.5 uA, benches
+   ota_ibias and startup_ibias): the OTA's gain at fast_hot falls to 3.29 (row ota_gain's
+   3.6) and the loop gain to 1.04 (loop_gain's 1.2); the oscillator still starts (0.53 us;
+   1.30 us at slow_cold). With 77 pF on vcm the loop gain there was 0.99 and the clock's
+   last periods were not regular. The IP needs a constant-gm IBIAS, as the architecture
+   plans; this stands on the pending list as a listed crossing.
+11. wien_cm at slow_cold with 154 pF (bench cm, `make bench B=cm CORNER=slow_cold`): vcm
+   within 1 % 0.48 us after EN (charge sharing), ratio 0.6014 at the end of the run against
+   0.6009 at DC, 0.73 uA.
