@@ -1,7 +1,7 @@
 * clock: the whole oscillator at the tt 1.000 MHz code (the calibration logic's reset code),
 * in the bench fixture; with the row duty_mc it runs once per mismatch sample.
-* Prints f_mhz, duty_pct (CLK, 20 periods), amp_mv (peak of SINE against VCM) and thd_pct
-* (SINE, harmonics 2..5 over the same 20 periods, from an in-deck Fourier sum).
+* Prints f_mhz, duty_pct (CLK, 12 periods), amp_mv (peak of SINE against VCM) and thd_pct
+* (SINE, harmonics 2..5 over the same 12 periods, from an in-deck Fourier sum).
 .include $ROOT/spice/wien_top.spice
 .include $ROOT/spice/wien_core.spice
 .include $ROOT/benches/iref_cgm.spice
@@ -20,16 +20,16 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xb.xdut.sine) v(xb.xdut.vcm)
-tran 2n 61u 0 2n
+tran 2n 52u 0 2n
 let hv = 0.5 * vecmax(v(vdd))
 set h = $&hv
 meas tran ta when v(clk)=$h rise=1 td=36u
-meas tran tb when v(clk)=$h rise=21 td=36u
+meas tran tb when v(clk)=$h rise=13 td=36u
 meas tran vhi avg v(clk) from=$&ta to=$&tb
 meas tran vtop max v(clk) from=$&ta to=$&tb
 meas tran smax max v(xb.xdut.sine) from=$&ta to=$&tb
 meas tran smin min v(xb.xdut.sine) from=$&ta to=$&tb
-let f_mhz = 20e-6 / (tb - ta)
+let f_mhz = 12e-6 / (tb - ta)
 let duty_pct = 100 * vhi / vtop
 let amp_mv = 500 * (smax - smin)
 echo "f_mhz = $&f_mhz"
@@ -41,7 +41,7 @@ linearize v(xb.xdut.sine) v(xb.xdut.vcm)
 let tt = time
 let m = (tt ge $t_a) * (tt lt $t_b)
 let x = (v(xb.xdut.sine) - v(xb.xdut.vcm)) * m
-let wt = 2 * pi * 20 * (tt - $t_a) / ($t_b - $t_a)
+let wt = 2 * pi * 12 * (tt - $t_a) / ($t_b - $t_a)
 let n = mean(m)
 let h1 = sqrt(mean(x * cos(wt))^2 + mean(x * sin(wt))^2)
 let h2 = sqrt(mean(x * cos(2 * wt))^2 + mean(x * sin(2 * wt))^2)

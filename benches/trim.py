@@ -7,7 +7,7 @@ import tran  # noqa: E402
 
 SETTLE_US = 30.0
 PERIODS = 16
-WORKERS = 4
+WORKERS = 8          # the 16 codes in two rounds; one ngspice thread each
 
 
 def main():

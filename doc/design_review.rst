@@ -47,7 +47,8 @@ reason.
      - high
      - A 22% rppd share in R1, R2, RL and Rref; the window set from transistor runs.
      - Own rows f_top_slow_cold (>= 1.05 MHz), f_bottom_fast_hot (<= 0.95 MHz) and
-       code_inside (1..254 at every corner), from bench calib.
+       code_inside (1..254 at every corner), from bench calib; the two reach rows are
+       missed by 0.3-0.6 % and stand in signoff/pending.
    * - F5
      - 40 fF on SINE shrinks f(0)/f(255) from 2.77 to 2.64.
      - high
@@ -90,9 +91,9 @@ reason.
    * - F11
      - The CI budget left out its largest costs (faults on calib, extraction).
      - medium
-     - calib and trim run their codes in parallel; the model-moving fault aims at main_tt
-       (one corner); the layout fault at lvs; Magic's extraction timed first (seconds for
-       three cells).
+     - calib and trim run their codes in parallel (calib's ten table codes at once, so the
+       model-moving fault, which runs calib at tt alone, uses the cores); the layout fault
+       aims at lvs; Magic's extraction takes seconds for the three cells.
      - .ci/run prints its wall time.
    * - F12
      - 10 pF on vcm missed the 6 us settle budget at slow_cold.

@@ -20,12 +20,15 @@ import measure  # noqa: E402
 import tran  # noqa: E402
 
 ROOT = os.getcwd()
-N_PER = 20           # periods averaged
+N_PER = 16           # periods averaged, as bench trim
 T_SETTLE_US = 36.0   # enable at 6 us, start-up <= 20 us, amplitude settled after that
 
 
+WORKERS = 10         # the ten table codes at once; one ngspice thread each
+
+
 def run_many(codes, vdd, outdir):
-    return tran.run_many(codes, vdd, outdir, T_SETTLE_US, N_PER, workers=3)
+    return tran.run_many(codes, vdd, outdir, T_SETTLE_US, N_PER, workers=WORKERS)
 
 
 def run_model(table_file, outdir):

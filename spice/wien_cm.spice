@@ -21,27 +21,39 @@ XRT2 t1  VCM VSS rhigh w=0.5u l=62.5u
 XRB1 VCM b1  VSS rhigh w=0.5u l=62.5u
 XRB2 b1  b2  VSS rhigh w=0.5u l=62.5u
 XRB3 b2  bot VSS rhigh w=0.5u l=62.5u
-* Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): ten
-* cap_cmim units of 101.2u x 101.2u (15.4 pF each), 154 pF in all, so that VCM is an AC
+* Decoupling, split 2:3 between VSS and EN_H (a buffered EN, at VDD while enabled): twenty
+* cap_cmim units of 71.55u x 71.55u (7.7 pF each), 154 pF in all, so that VCM is an AC
 * ground for the loop, whose signal current (RL and the shunt arm) returns through it: 4.8 pF
 * compressed the trim range by 2.6 %, and 38.5 pF and 77 pF still compressed it on the
-* extracted core (design notes, the drawn core). While disabled both plates
-* of every unit sit at VSS; when EN rises, EN_H lifts the six upper units' plates by VDD and
-* puts VCM at once at 3/5 VDD, the divider's own ratio, so the divider (R_th C = 37 us) only
-* trims the small rest.
-XCL1 VCM VSS  cap_cmim w=101.2u l=101.2u
-XCL2 VCM VSS  cap_cmim w=101.2u l=101.2u
-XCL3 VCM VSS  cap_cmim w=101.2u l=101.2u
-XCL4 VCM VSS  cap_cmim w=101.2u l=101.2u
-XCH1 VCM EN_H cap_cmim w=101.2u l=101.2u
-XCH2 VCM EN_H cap_cmim w=101.2u l=101.2u
-XCH3 VCM EN_H cap_cmim w=101.2u l=101.2u
-XCH4 VCM EN_H cap_cmim w=101.2u l=101.2u
-XCH5 VCM EN_H cap_cmim w=101.2u l=101.2u
-XCH6 VCM EN_H cap_cmim w=101.2u l=101.2u
-* EN_H driver: 92 pF through about 2.5 kohm (PMOS w=4u) is a 0.25 us edge; l=0.5u for the
+* extracted core (design notes, the drawn core). While disabled both plates of every unit
+* sit at VSS; when EN rises, EN_H lifts the twelve upper units' plates by VDD and puts VCM
+* at once at 3/5 VDD, the divider's own ratio, so the divider (R_th C = 37 us) only trims
+* the small rest.
+XCL1 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL2 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL3 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL4 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL5 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL6 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL7 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCL8 VCM VSS  cap_cmim w=71.55u l=71.55u
+XCH1 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH2 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH3 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH4 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH5 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH6 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH7 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH8 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH9 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH10 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH11 VCM EN_H cap_cmim w=71.55u l=71.55u
+XCH12 VCM EN_H cap_cmim w=71.55u l=71.55u
+* EN_H driver: 92 pF through about 5 kohm (PMOS w=2u) is a 0.5 us edge. Its on-resistance
+* is in series with the upper units at 1 MHz (1.7 kohm): the arms are tuned with this
+* driver, and a 4u one lowers f(0) by 0.27 % (design notes, the drawn core). l=0.5u for the
 * PMOS and minimum length for the NMOS keep the off leakage low (see the EN inverter).
-XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMPH EN_H EN_B VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMNL EN_H EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * EN inverter, sized for leakage (it drives two gates): sg13_lv_nmos leaks least at minimum
 * length (1.9 nA/um at fast_hot against 13 nA/um at l=0.5u), sg13_lv_pmos at l=0.5u.
@@ -51,7 +63,7 @@ XMNI EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 XMNH VCM EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * Estimated wire loads (about 0.1 fF/um):
 Cw_enb EN_B VSS 2f   $ inverter to four gates, about 20 um
-Cw_enh EN_H VSS 10f  $ driver to the six upper cmim units, about 100 um
+Cw_enh EN_H VSS 30f  $ driver to the twelve upper cmim units, about 300 um
 Cw_top top  VSS 1f   $ switch to the divider
 Cw_bot bot  VSS 1f
 .ends wien_cm

@@ -211,9 +211,12 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    copy of the ota bench: vcm held by 1 uF lifted eff (the share of the single-bit
    period steps that code 255 keeps) from 0.9848 to 0.9935; three times wider switches
    changed nothing; 30 fF more from node a to VSS cost 0.0028 and from SINE to VSS 0.0018.
-   77 pF: eff 0.9889; 154 pF: 0.9913. wien_cm now carries 154 pF (ten 101.2 um cap_cmim
-   units, 4 to VSS and 6 to EN_H) and EN_H's driver is 4 um wide. Every try is in the
-   attempts notes for trim_bottom.
+   77 pF: eff 0.9889; 154 pF: 0.9913. wien_cm now carries 154 pF (twenty 71.55 um cap_cmim
+   units, 8 to VSS and 12 to EN_H) with EN_H's driver PMOS 2 um wide. Every try is in the
+   attempts notes for trim_bottom. The driver's on-resistance (about 5 kohm) is in series
+   with the upper 92 pF, whose reactance at 1 MHz is 1.7 kohm: a first CI run with ten
+   101.2 um units and a 4 um driver lowered f(0) from 1.6511 to 1.6466 MHz (trim bench, tt),
+   below trim_top; the arms are tuned with the 2 um driver, which stays.
 2. Bottom plates and wiring of the drawn arms (R2) moved every carry: the arms tuned on the
    schematic gave f(0) 1.6571 and f(255) 0.6094 MHz extracted after a first retune (tran,
    tt). The arms are tuned on the extracted core since; bit 0, at the smallest legal MIM
@@ -223,9 +226,13 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    shunt arm's fixed part (X to VSS) to the series arm's (a to X) raises eff (154 pF, AC:
    9.785/7.635 um 0.9913, 10.6/7.0 um 0.9925, 11.3/6.2 um 0.9906) and the loop gain (1.50 to
    1.60 at tt, AC). The arms now use 10.01/6.93 um (two MIMs each).
-4. The carries jump by up to 0.03 points for a 5 nm step of one bit's MIM, because the drawn
-   arms move with every size; the last retunes landed f(255) at 0.60005 MHz with a carry at
-   0.710 %, and 0.5989 MHz with a carry at 0.726 % (tran, tt).
+4. The carries jump by up to 0.03 points for a 5 nm step of one bit's MIM, or a change of
+   its aspect, because the drawn arms move with every size (row pitch, the X strap's width
+   over the MIMs); a trial copy at a tighter solver tolerance gave the same carries, so the
+   scatter is the layout's. The retunes landed f(255) between 0.5981 and 0.6000 MHz with the
+   largest carry between 0.704 and 0.754 % (tran, tt); the design takes f(0) 1.6511,
+   f(255) 0.5983 MHz with the carry 0->1 at 0.704 %, so trim_step stands on the pending list
+   (attempts notes for trim_bottom, attempt 7).
 5. SINE's capacitance (R5): the bench cout reads 37.7 fF at tt on the extracted OTA and
    resistors with the comparator's input (34.1 slow_cold, 48.3 fast_hot; 44.2 at ss 85 C
    1.08 V), over the 30 fF budget of F5. The OTA's pair drains and the comparator's input
@@ -271,3 +278,12 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
 11. wien_cm at slow_cold with 154 pF (bench cm, `make bench B=cm CORNER=slow_cold`): vcm
    within 1 % 0.48 us after EN (charge sharing), ratio 0.6014 at the end of the run against
    0.6009 at DC, 0.73 uA.
+12. CI time. The first whole run of `.ci/run` on this design took 37.3 min on 8 cores
+   (spec 1543 s, faults 661 s): the model-moving fault runs calib at tt alone, whose ten
+   table codes went three at a time. Fix: calib runs its ten table codes at once and 16
+   periods a run (as trim), trim its 16 codes eight at a time, and bench clock measures
+   12 periods instead of 20.
+13. Reach margins (F4, own rows): f(0) at slow_cold reads 1.044 MHz and f(255) at fast_hot
+   0.955 MHz in that CI run (at least 1.05 and at most 0.95): the corners spread the R C
+   product by x0.634 and x1.597 against tt, so both rows together need f(0)/f(255) of about
+   2.78 at tt, beyond the 2.76 that the trim rows reach. Listed.

@@ -1,7 +1,12 @@
 # trim_bottom: recorded attempts
 
+State now: trim_bottom is met on the extracted core (0.5983 MHz at tt, attempt 7, with
+154 pF on vcm); trim_step reads 0.704 % there and stands on the pending list. Attempts 1-3
+below were made on the first circuit (schematic, 4.8 pF on vcm), attempts 4-7 at the cause
+that they pointed to.
+
 Row trim_bottom (f at code 255 at most 0.60 MHz at tt, bench trim) with trim_top (at least
-1.65 MHz) and trim_step (at most 0.7%) held. The committed design gives f_bottom 0.6149 MHz.
+1.65 MHz) and trim_step (at most 0.7%) held. The first circuit gave f_bottom 0.6149 MHz.
 Three attempts, a retune control and side runs follow, each a designed change with its
 trim-bench transient at tt and, where promising, the ota bench at fast_hot; all on the
 schematic. None met; the best (attempt 3) reaches 0.6029 MHz with its loop gain at fast_hot
@@ -166,6 +171,24 @@ bits retuned from each tran (per-carry Jacobi steps on the 5 nm grid):
   0.698 0.710 0.697 0.699 0.704).
 - i5: f(0) 1.6511, f(255) 0.5989, ratio 2.7570, step_pct 0.726 (carries 0.696 0.697 0.697
   0.708 0.693 0.726 0.693 0.703).
-The carries move by up to 0.03 points for a 5 nm step of one bit (the drawn arms move with
-each size), so with fac about 0.967 the three rows are met together only where every carry
-lands within 0.697-0.700 %.
+- i6 (two retunes side by side): f(0) 1.6512 / 1.6511, f(255) 0.5990 / 0.5981, step_pct
+  0.704 / 0.705.
+- i7 (bits 3-7 trimmed finer by their aspect, two variants): f(0) 1.6511 / 1.6510, f(255)
+  0.5983 / 0.5984, step_pct 0.704 / 0.704 (carries 0.704 0.703 0.694 0.672 0.687 0.662
+  0.680 0.658 for the first); the carry 0->1 moved by 0.005 with bits 0-2 unchanged.
+- i8 (bits squared again, retuned): f(255) 0.5995 / 0.5987, step_pct 0.754 / 0.743.
+- i9 (i7's first variant with bit 0's shunt gate 1.15 um): f(255) 0.5983, step_pct 0.711
+  (carry 1->2).
+A trial copy of the bench at codes 0 and 1 with reltol 1e-5, and with a 1 ns step, gave the
+carry 0->1 as 0.7038 and 0.7045 % against 0.7039 %: the scatter is not the solver's; it is
+the drawn arms, whose parasitics move with each MIM's size and aspect (row pitch, strap
+width over the MIMs), by up to 0.03 points of carry for a 5 nm step of one bit.
+
+## Where this leaves the trim rows
+The design takes i7's first variant: trim_top 1.6511 MHz and trim_bottom 0.5983 MHz are met
+(0.06 % and 0.28 % inside), trim_step reads 0.704 % (at most 0.7) at the carry 0->1 and
+stands on the pending list. fac is about 0.967 at 154 pF with the fixed parts rebalanced;
+the three rows are met together only where every carry lands within 0.697-0.700 %, which the
+drawn arms' scatter does not allow by retuning alone. Next: draw the arms so that their
+parasitics do not move with the sizes (a fixed row pitch and strap), then one retune; or a
+buffered vcm within wien_cm's 1.2 uA, which would lift fac further.
