@@ -20,11 +20,11 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xb.xdut.sine) v(xb.xdut.vcm)
-tran 2n 52u 0 2n
+tran 2n 44u 0 2n
 let hv = 0.5 * vecmax(v(vdd))
 set h = $&hv
-meas tran ta when v(clk)=$h rise=1 td=36u
-meas tran tb when v(clk)=$h rise=13 td=36u
+meas tran ta when v(clk)=$h rise=1 td=26u
+meas tran tb when v(clk)=$h rise=13 td=26u
 meas tran vhi avg v(clk) from=$&ta to=$&tb
 meas tran vtop max v(clk) from=$&ta to=$&tb
 meas tran smax max v(xb.xdut.sine) from=$&ta to=$&tb

@@ -28,7 +28,7 @@ set wr_singlescale
 foreach c 0 128 255
   alterparam code=$c
   reset
-  tran 2n 51u 0 2n
+  tran 2n 42u 0 2n
   wrdata start_c$c v(clk) v(xb.en) v(vdd)
 end
 .endc

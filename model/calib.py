@@ -21,7 +21,7 @@ import tran  # noqa: E402
 
 ROOT = os.getcwd()
 N_PER = 16           # periods averaged, as bench trim
-T_SETTLE_US = 36.0   # enable at 6 us, start-up <= 20 us, amplitude settled after that
+T_SETTLE_US = 26.0   # enable at 6 us plus the 20 us start-up budget (start-up is under 1.3 us)
 
 
 WORKERS = 10         # the ten table codes at once; one ngspice thread each
