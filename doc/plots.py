@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out the datasheet's plot doc/f_vs_code.png from a finished `signoff run
 signoff/wien.toml`: frequency against code at each corner, transistors (the calib bench's
-table runs and check runs, schematic) as points and the fitted model as lines.
+table runs and check runs, with the core extracted) as points and the fitted model as lines.
 
     python3 doc/plots.py [build/signoff/wien]
 
@@ -48,7 +48,7 @@ def main():
     ax.axhline(1.0, color="k", lw=0.6, ls="--")
     ax.set_xlabel("trim code")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title("wien: frequency against code (points: transistors, schematic)", fontsize=9)
+    ax.set_title("wien: frequency against code (points: transistors, extracted core)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -17,34 +17,40 @@ search that counts its cycles against the die's 32.768 kHz crystal clock.
                                                                 code[7:0] done fail
 ```
 
-Results (`signoff run signoff/wien.toml` in `.ci/run` on a fresh clone of this revision,
-23 min 37 s on 8 cores; it ended SIGNOFF OPEN, with trim_bottom open; schematic: every block
-at transistor level with estimated wire loads, the core not drawn yet; "model" where marked).
-Worst over the corners the row names (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff
-1.32 V 85 C bcs):
+Results (`make test` in `.ci/run` on a fresh clone of this revision, 27 min 3 s on 8 cores; `signoff
+run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/wien.toml, where what
+failed stands in signoff/pending). "extracted core": the OTA, the resistors and both trim
+arms as extracted from their layout (capacitance), the other blocks on their schematic with
+estimated wire loads; "model" where marked. Worst over the corners the row names (tt;
+slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85 C bcs):
 
 | row | figure | limit | where | state |
 |---|---|---|---|---|
-| main_tt: trimmed frequency at tt | 1.0051 MHz (code 95) | 0.98-1.02 | tt | met, schematic |
-| f_cal: frequency at the code found | 1.0051 MHz (1.0017-1.0051) | 0.98-1.02 | tt | met, schematic |
-| startup: EN to the first full-swing edge | 1.56 us | <= 20 us | fast_hot | met, schematic |
-| idd: supply current, reference included | 7.59 uA | <= 12 uA | tt | met, schematic |
-| duty at the code found | 48.4% | 40-60% | tt | met, schematic |
-| duty_mc: 20 mismatch samples at code 96 | 47.1% | 40-60% | tt | met, schematic |
-| cal_model_f: landing on the model | 1.0052 MHz (1.0016-1.0052) | 0.988-1.012 | tt | met, model |
+| main_tt: trimmed frequency at tt | 1.0037 MHz (code 93) | 0.98-1.02 | tt | met, extracted core |
+| f_cal: frequency at the code found | 1.0038 MHz | 0.98-1.02 | slow_cold | met, extracted core |
+| startup: EN to the first full-swing edge | 1.44 us | <= 20 us | slow_cold | met, extracted core |
+| idd: supply current, reference included | 7.60 uA | <= 12 uA | tt | met, extracted core |
+| duty at the code found | 48.8% | 40-60% | slow_cold | met, extracted core |
+| duty_mc: 20 mismatch samples at code 96 | 47.9% | 40-60% | tt sample 8 | met, extracted core |
+| cal_model_f: landing on the model | 1.0035 MHz | 0.988-1.012 | slow_cold | met, model |
 | cal_model_time: reset to done | 4.561 ms | <= 5 ms | all | met, model |
-| model_agree: model against transistors | 0.19% | <= 0.6% | slow_cold | met, model and schematic |
-| trim_top: f at code 0 | 1.653 MHz | >= 1.65 | tt | met, schematic |
-| trim_bottom: f at code 255 | 0.615 MHz | <= 0.60 | tt | **missed** (pending), schematic |
-| trim_step: largest step | 0.685% | <= 0.7% | tt | met, schematic |
-| ota_gain | 4.28 | >= 3.6 | fast_hot | met, schematic |
-| loop_gain | 1.27 | >= 1.2 | fast_hot | met, schematic |
-| logic_bench: failed checks | 0 | 0 | Icarus | met |
-| logic_reset: unknown bits after reset | 0 | 0 | Icarus | met |
-| flow_drc: routing violations | 0 | 0 | OpenROAD | met |
-| flow_setup / flow_hold: worst slack, 5% derate | 97.67 / 0.072 ns | >= 0 | slow, fast | met |
-| thd (stretch) | 15.8% | <= 5% | tt | missed, schematic |
-| vsens (stretch) | 1.44% | <= 1% | tt | missed, schematic |
+| model_agree: model against transistors | 0.067% | <= 0.6% | tt | met, model and extracted core |
+| trim_top: f at code 0 | 1.6511 MHz | >= 1.65 | tt | met, extracted core |
+| trim_bottom: f at code 255 | 0.5983 MHz | <= 0.60 | tt | met, extracted core |
+| trim_step: largest step | 0.7045% | <= 0.7% | tt | **missed** (pending), extracted core |
+| ota_gain | 4.44 | >= 3.6 | fast_hot | met, extracted core |
+| loop_gain | 1.407 | >= 1.2 | fast_hot | met, extracted core |
+| core_loop_gain (signoff/core.toml) | 1.407 | >= 1.2 | fast_hot | met, extracted core |
+| logic_bench: failed checks | 0 | 0 | Icarus | met, logic |
+| logic_reset: unknown bits after reset | 0 | 0 | Icarus | met, logic |
+| flow_drc: routing violations | 0 | 0 | OpenROAD | met, flow |
+| flow_setup / flow_hold: worst slack, 5% derate | 97.67 / 0.072 ns | >= 0 | slow, fast | met, flow |
+| thd (stretch) | 18.4% | <= 5% | tt | missed, extracted core |
+| vsens (stretch) | 1.026% | <= 1% | tt | missed, extracted core |
+
+Also on signoff/pending: own rows c_out (SINE's capacitance, 38.0 fF at worst against 30),
+f_top_slow_cold and f_bottom_fast_hot (the 5% reach margins), and the items listed there.
+The layout of the core (doc/layout_core.png) passes the kit's DRC and LVS in signoff/core.toml.
 
 Run the oscillator at typical (the calibration logic trims the model, then the transistors
 run at the code found; prints the trimmed frequency f_cal_mhz and the supply current idd_ua):

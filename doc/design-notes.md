@@ -280,9 +280,12 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    0.6009 at DC, 0.73 uA.
 12. CI time. The first whole run of `.ci/run` on this design took 37.3 min on 8 cores
    (spec 1543 s, faults 661 s): the model-moving fault runs calib at tt alone, whose ten
-   table codes went three at a time. Fix: calib runs its ten table codes at once and 16
-   periods a run (as trim), trim its 16 codes eight at a time, and bench clock measures
-   12 periods instead of 20.
+   table codes went three at a time. First fix: calib runs its ten table codes at once and
+   16 periods a run (as trim), trim its 16 codes eight at a time, and bench clock measures
+   12 periods instead of 20: 31 min 38 s (spec 1552 s; the spec stage is bound by the
+   cores' throughput, not by one bench). Second fix: calib and clock measure from 26 us
+   (EN at 6 us plus the 20 us start-up budget; start-up is under 1.5 us) instead of 36 us,
+   and bench startup runs 42 us instead of 51 us: 27 min 3 s (spec 1319 s).
 13. Reach margins (F4, own rows): f(0) at slow_cold reads 1.044 MHz and f(255) at fast_hot
    0.955 MHz in that CI run (at least 1.05 and at most 0.95): the corners spread the R C
    product by x0.634 and x1.597 against tt, so both rows together need f(0)/f(255) of about
