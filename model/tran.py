@@ -17,14 +17,9 @@ def env(name):
     return v
 
 
-def deck(code, vdd, header, netlist, settle_us, periods):
-    # longest period expected: code 255 at the slow corner, about 0.4 MHz, with margin
-    f_min_mhz = 1.65 / (1.0 + 0.0069 * code) / 1.7
-    tstop_us = settle_us + (periods + 4) / f_min_mhz
-    half = vdd / 2.0
+def includes(header, netlist):
     pdk = env("PDK_ROOT")
-    return f"""* wien_top at code {code} in the bench fixture, {vdd} V
-.include {header}
+    return f""".include {header}
 .include {netlist}
 .include {ROOT}/spice/wien_top.spice
 .include {ROOT}/spice/wien_core.spice
@@ -32,7 +27,16 @@ def deck(code, vdd, header, netlist, settle_us, periods):
 .include {ROOT}/benches/fixture.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply,
+"""
+
+
+def deck(code, vdd, header, netlist, settle_us, periods):
+    # longest period expected: code 255 at the slow corner, about 0.4 MHz, with margin
+    f_min_mhz = 1.65 / (1.0 + 0.0069 * code) / 1.7
+    tstop_us = settle_us + (periods + 4) / f_min_mhz
+    half = vdd / 2.0
+    return f"""* wien_top at code {code} in the bench fixture, {vdd} V
+{includes(header, netlist)}* IP supply (measured; the bench's reference counts in it) and the microcontroller's supply,
 * ramped from 0 in 1 us (the operating point is the unpowered circuit)
 Vdd vdd 0 pwl(0 0 1u {vdd:.4f})
 Vdrv vdrv 0 pwl(0 0 1u {vdd:.4f})
@@ -96,7 +100,6 @@ STEP_COLUMNS = 4   # time, CLK, X, SINE
 
 
 def step_deck(code_a, code_b, vdd, header, netlist, t_step_us, t_stop_us):
-    pdk = env("PDK_ROOT")
     bits = []
     for i in range(8):
         a, b = (code_a >> i & 1) * vdd, (code_b >> i & 1) * vdd
@@ -107,15 +110,7 @@ def step_deck(code_a, code_b, vdd, header, netlist, t_step_us, t_stop_us):
                         f"{t_step_us + 0.001:.3f}u {b:.4f})")
     drivers = [f"Xc{i} vdrv 0 s{i} c{i} wien_drv" for i in range(8)]
     return f"""* wien_top stepped from code {code_a} to {code_b} at {t_step_us} us, {vdd} V
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/wien_top.spice
-.include {ROOT}/spice/wien_core.spice
-.include {ROOT}/benches/iref_cgm.spice
-.include {ROOT}/benches/fixture.spice
-.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
-* wien_bench with the code's flops stepping: every bit that changes gets a 1 ns edge at the
+{includes(header, netlist)}* wien_bench with the code's flops stepping: every bit that changes gets a 1 ns edge at the
 * same instant, into the fixture's two kit inverters
 Vdd vdd 0 pwl(0 0 1u {vdd:.4f})
 Vdrv vdrv 0 pwl(0 0 1u {vdd:.4f})
