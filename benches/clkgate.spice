@@ -35,8 +35,7 @@ Ceb  enh2 0 25f
 Vdrv vdrv 0 pwl(0 0 0.5u {vdd})
 Voff off 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Vreq req 0 pwl(0 0 20u 0 20.001u {vdd})
-* the reset pulse sits between the 1 MHz square's edges, and its edges take 5 ns:
-* coincident edges, and then a 1 ns edge alone, stalled the time step at slow_cold
+* reset edges of 5 ns between the square's edges; coincident or 1 ns edges stalled slow_cold
 Vrst rstb 0 pwl(0 0 0.5u 0 0.505u {vdd} 26.25u {vdd} 26.255u 0 26.45u 0 26.455u {vdd})
 Xf3  q3 qn3 clk3 req rstb vdrv 0 sg13g2_dfrbp_1
 Xn3  ens3 q3 off vdrv 0 sg13g2_nor2_1
@@ -48,8 +47,7 @@ Xt4  vdd vdrv 0 ens4 clk4 wien_bench code=128
 .control
 set num_threads=1
 save v(vdd) v(in) v(en1) v(en2) v(clk1) v(clk2) v(enh1) v(enh2) i(v1) v(clk3) v(clk4) v(xt3.en) v(xt4.en) v(xt3.xdut.enh) v(xt4.xdut.enh)
-* maximum step 2 ns: with 5 ns, whole-IP runs stopped at a comparator edge with
-* 'timestep too small'
+* step at most 2 ns; 5 ns stopped at a comparator edge (timestep too small)
 tran 0.2n 45u 0 2n
 let h = vecmax(v(vdd))/2
 * rising CLK edges of one case, counted between two times (sample by sample)

@@ -9,16 +9,14 @@ Xi1 enb ena vdd 0 sg13g2_inv_1
 Xi2 en  enb vdd 0 sg13g2_inv_1
 Xdut vddb 0 en vcm wien_cm
 Cw_vcm vcm 0 15f                      $ wire to the core and the comparator (as in the top level)
-* Core's returns: RL, an rhigh of 200 kohm (w=0.5u l=62u), to a node SN at VCM + 0.3 V sin
-* (the sine beginning at 22 us), and the Wien network at a mid code: series arm SN-R-C-X,
-* shunt arm R || C from X to VCM (0.6 pF cmim each), X's pair gate and the arms' bottom
-* plates as 40 fF to VSS.
+* CORE'S RETURNS
+* RL and the Wien network at a mid code, SN at VCM + 0.3 V sin from 22 us
 XRL vcm sn 0 rhigh w=0.5u l=62u
 XRS sn xa 0 rhigh w=0.5u l=62u
 XCS xa xx cap_cmim w=20u l=20u
 XRP xx vcm 0 rhigh w=0.5u l=62u
 XCP xx vcm cap_cmim w=20u l=20u
-Cxx xx 0 40f
+Cxx xx 0 40f                          $ X's pair gate and the arms' bottom plates
 Bsn sn 0 V = v(vcm) + 0.3*sin(2*3.14159265*1e6*(time-22e-6))*(time > 22e-6)*(time < 41e-6)
 .control
 save v(vcm) v(en) v(vdd) i(vblk)

@@ -2,8 +2,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/iref_cgm.spice
 .option method=gear reltol=1e-4
-* the held enable starts low, as at power-up with EN low (the operating point can otherwise
-* settle in the held state, and at slow_cold failed to converge without this)
+* held enable starts low, as at power-up; without it no operating point at slow_cold
 .nodeset v(xbuf.gate)=0
 .param vcmn = {0.6*vdd}
 Vdd  vdd  0 {vdd}
@@ -18,9 +17,7 @@ Xe2  en  en1 vdd 0 sg13g2_inv_1
 Xref vdd 0 ibias iref_cgm
 Xbias vdd 0 enh ibias nbias wien_bias
 Xcm  vdd 0 enh vcm wien_cm
-* the sine, through 100 kohm; it starts falling (phase 180), so INP < INN at the operating
-* point and the held enable starts low (with INP > INN the operating point can also settle in
-* the held state: gate = 1, ENH = 1, OUT high, while EN is low)
+* sine through 100 kohm, starting downwards so that INP < INN and the held enable starts low
 Vsin sg 0 sin({vcmn} 0.2 1meg 0 0 180)
 Rs   sg inp 100k
 * device under test and its load

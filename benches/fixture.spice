@@ -2,9 +2,8 @@
 Xa mid IN  VDRV VSS sg13g2_inv_1
 Xb OUT mid VDRV VSS sg13g2_inv_1
 .ends wien_drv
-*
-* wien_code: the trim code CODE7..CODE0 as the calibration logic's flops hold it, from the
-* parameter code (0..255), each bit through wien_drv. Bit i = floor(code/2^i) mod 2.
+
+* trim code from the flops, bit i = floor(code/2^i) mod 2
 .subckt wien_code VDRV VSS C7 C6 C5 C4 C3 C2 C1 C0 code=0
 V0 s0 VSS {vdd*(floor(code/1)-2*floor(code/2))}
 V1 s1 VSS {vdd*(floor(code/2)-2*floor(code/4))}
@@ -23,19 +22,15 @@ X5 VDRV VSS s5 C5 wien_drv
 X6 VDRV VSS s6 C6 wien_drv
 X7 VDRV VSS s7 C7 wien_drv
 .ends wien_code
-*
-* wien_clkload: what CLK drives: the calibration counter's clock pin and the clock tree's
-* first buffer (two kit inverter inputs, about 5 fF) and about 200 um of wire (20 fF).
+
+* CLK's load: counter clock pin, clock tree's first buffer, 200 um of wire
 .subckt wien_clkload VDRV VSS CLK
 Xa ya CLK VDRV VSS sg13g2_inv_1
 Xb yb CLK VDRV VSS sg13g2_inv_1
 Cw CLK VSS 20f
 .ends wien_clkload
-*
-* wien_bench: the IP in its surroundings. The constant-gm reference feeds IBIAS from the
-* IP's own supply VDD (its current counts in the IP's supply current); EN and the code come
-* through wien_drv from the microcontroller's supply VDRV, which also feeds CLK's load.
-* EN_S is the ideal enable level or edge; probe the IP's nets as xNAME.xdut.NET.
+
+* the IP in its surroundings
 .subckt wien_bench VDD VDRV VSS EN_S CLK code=0
 Xref VDD VSS ibias iref_cgm
 Xen  VDRV VSS EN_S en wien_drv
@@ -43,9 +38,8 @@ Xcode VDRV VSS c7 c6 c5 c4 c3 c2 c1 c0 wien_code code={code}
 Xdut VDD VSS en ibias c7 c6 c5 c4 c3 c2 c1 c0 CLK wien_top
 Xload VDRV VSS CLK wien_clkload
 .ends wien_bench
-*
-* wien_code_step: as wien_code, but the flops change from code to code_to at t_step, every
-* bit that changes with a 1 ns edge at the same instant.
+
+* code stepping to code_to at t_step
 .subckt wien_code_step VDRV VSS C7 C6 C5 C4 C3 C2 C1 C0 code=0 code_to=0 t_step=1
 V0 s0 VSS pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} {t_step} {vdd*(floor(code/1)-2*floor(code/2))} {t_step+1n} {vdd*(floor(code_to/1)-2*floor(code_to/2))})
 V1 s1 VSS pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {t_step} {vdd*(floor(code/2)-2*floor(code/4))} {t_step+1n} {vdd*(floor(code_to/2)-2*floor(code_to/4))})
@@ -64,8 +58,8 @@ X5 VDRV VSS s5 C5 wien_drv
 X6 VDRV VSS s6 C6 wien_drv
 X7 VDRV VSS s7 C7 wien_drv
 .ends wien_code_step
-*
-* wien_bench_step: wien_bench with the code stepping from code to code_to at t_step.
+
+* the IP with a code step
 .subckt wien_bench_step VDD VDRV VSS EN_S CLK code=0 code_to=0 t_step=1
 Xref VDD VSS ibias iref_cgm
 Xen  VDRV VSS EN_S en wien_drv

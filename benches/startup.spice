@@ -6,8 +6,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 .param code=0
-* Power-up: the supplies ramp from 0 in 1 us (the operating point is the unpowered circuit,
-* which has one solution), the bias reference starts, and EN rises at 6 us.
+* POWER-UP
+* supplies ramp from 0, so the operating point is the unpowered circuit
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdrv vdrv 0 pwl(0 0 1u {vdd})
 Ven en_s 0 pwl(0 0 6u 0 6.001u {vdd})

@@ -6,10 +6,13 @@ export VERILOG_FILES      = $(WIEN_ROOT)/rtl/wien_cal.sv
 export SDC_FILE           = $(WIEN_ROOT)/flow/wien_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# area script: the 100 ns clock leaves over 90 ns of slack, and routing time follows cells
+export ABC_AREA = 1
+
 # slow and fast Liberty corners, both repaired by the flow
 export CORNERS = slow fast
 
-# a small block: about 1300 cells
+# a small block: about 1400 cells
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100

@@ -73,11 +73,15 @@ These notes hold the reasons that are too long for a comment beside a device.
 
 ## Benches
 
-Every deck powers the IP from supplies ramped from 0 in 1 us, drives EN and CODE as from the
-microcontroller's flops through two kit inverters (wien_drv, wien_code in the bench fixture),
-loads CLK with four kit inverters and 20 fF (wien_clkload), and feeds IBIAS from the
-benches' constant-gm reference (iref_cgm, a beta multiplier with K = 8 and an Rref of the
-core's resistor make-up, 0.5 uA at tt). EN rises at 6 us unless said otherwise.
+Every whole-IP deck powers the IP from supplies ramped from 0 in 1 us (0.5 us in clkgate and
+enhold), drives EN and CODE as from the microcontroller's flops through two kit inverters
+(wien_drv, wien_code in the bench fixture) on the microcontroller's supply VDRV, loads CLK
+with two kit inverter inputs (the counter's clock pin and the clock tree's first buffer)
+and 20 fF for about 200 um of wire (wien_clkload), and feeds IBIAS from the benches'
+constant-gm reference (iref_cgm, a beta multiplier with K = 8 and an Rref of the core's
+resistor make-up, 0.5 uA at tt). The reference runs from the IP's own VDD, so its current
+counts in the IP's supply current. EN rises at 6 us unless said otherwise, and the IP's
+nets are probed as xNAME.xdut.NET.
 
 | bench | what it runs | what it prints |
 |---|---|---|
