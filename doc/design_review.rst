@@ -82,11 +82,12 @@ reason.
        code with done high.
      - high
      - Reference qualified before the search; every period of a window within 1/8 of the
-       first plus two counts, else the window restarts, fail on the eighth bad one; watchdog; binary
-       state encoding kept through synthesis; reset code at the tt 1 MHz code.
+       first plus two counts, else the window restarts, and the eighth restart qualifies the
+       reference again; watchdog; binary state encoding kept through synthesis; reset code at
+       the tt 1 MHz code.
      - Row logic_bench (no_reference, reference_stops, reference_runt, runts_every_period,
-       a runt and a gap early, mid and late in the windows of bits 7 and 2), row
-       logic_reset.
+       reference_starts_late, crystal_start_runts, a runt and a gap early, mid and late in
+       the windows of bits 7 and 2), row logic_reset.
    * - F10
      - Switching the MSB in kicks X near its whole amplitude; the model changed f at once.
      - medium
@@ -183,10 +184,15 @@ reason.
        20 ms use up the eight window restarts in 465 us and end the search at the reset code
        with fail high.
      - medium
-     - Not mended: fail is never a silent wrong code, and the datasheet asks the
-       microcontroller to raise EN once the reference runs and to toggle EN when fail is
-       set. Waiting in qualification instead would need its own time-out.
-     - Row logic_bench, cases no_reference, runts_every_period; listed in signoff/pending.
+     - The search waits in qualification for two consecutive periods in range and within
+       1/8 of each other, and an eighth window restart sends it back there at the reset
+       code. While it waits, fail is high (watchdog, or eight bad periods) and clears once
+       the reference qualifies. fail with done high now means only a search that ended off
+       target.
+     - Row logic_bench, cases reference_starts_late (fail high at 1.5 ms, done with fail low
+       after the reference starts at 2 ms), crystal_start_runts (runts in every period for
+       3 ms, then done with fail low) and runts_every_period (waiting at the reset code,
+       fail high).
    * - L4
      - The watchdog kept counting after done (4249 changes in 4.2 ms), and a reference that
        stops after done raised fail with done high.

@@ -2,12 +2,12 @@
 
 // SEARCH-TIME LEDGER (reference periods from reset release or en rising to done, at most 152)
 //   <1 + 1   reset synchroniser (rst_n and en)
-//        3   start, one period skipped, one period qualified (11..86 counts)
+//        4   start, one period skipped, two periods qualified (11..86 counts, within 1/8)
 //      144   8 bits x (settle + 16-period window + resync of the last count)
 //        1   check of the period after the last window
 //        0   fail check from the final code's own window, stored
-//   <  150   4.58 ms, clean reference
-//   +2..18   each window restarted on a runt or gap (at most 7, then fail)
+//   <  151   4.61 ms, clean reference
+//   +2..18   each window restarted on a runt or gap (at most 7, then qualification again)
 // The fail check uses the count the final code already had in its own qualified 16-period
 // window (kept as a pass flag), so it costs no time. A fresh 8-period window would cost 10
 // periods, 159.5 in all.
@@ -19,7 +19,7 @@ module wien_cal #(
     parameter int unsigned QMIN       = 11,      // 0.36 MHz, counts a period
     parameter int unsigned QMAX       = 86,      // 2.8 MHz, counts a period
     parameter int unsigned SLACK      = 2,       // quantisation of two periods
-    parameter int unsigned RESTARTS   = 7,       // restarts before fail
+    parameter int unsigned RESTARTS   = 7,       // restarts before qualifying again
     parameter int unsigned WD_CYCLES  = 344      // 4 periods at 86 counts
 ) (
     input  logic       clk_osc,
@@ -59,7 +59,8 @@ module wien_cal #(
             end
         end
 
-    // watchdog: oscillator cycles since the last reference edge
+    // watchdog: oscillator cycles since the last reference edge. Its fail clears at the next
+    // edge, because the search goes on by itself once the reference runs.
     logic [2:0] ref_q;
     logic [8:0] wd;
     logic       fail_wd;
@@ -70,9 +71,14 @@ module wien_cal #(
             fail_wd <= 1'b0;
         end else if (run_q[1]) begin          // idle after done
             ref_q <= {ref_q[1:0], clk_ref};
-            if (ref_q[1] && !ref_q[2])    wd <= 9'd0;
-            else if (wd != 9'(WD_CYCLES)) wd <= wd + 9'd1;
-            else                          fail_wd <= 1'b1;
+            if (ref_q[1] && !ref_q[2]) begin
+                wd      <= 9'd0;
+                fail_wd <= 1'b0;
+            end else if (wd != 9'(WD_CYCLES)) begin
+                wd <= wd + 9'd1;
+            end else begin
+                fail_wd <= 1'b1;
+            end
         end
 
     // ---------------------------------------------------------------- CLK_REF DOMAIN
@@ -115,7 +121,7 @@ module wien_cal #(
 
     (* fsm_encoding = "none" *)
     state_t      state;
-    logic [4:0]  phase;       // 0 check, 1 settle, 2 first, 3..17 window
+    logic [4:0]  phase;       // search: 0 check, 1 settle, 2 first, 3..17 window
     logic        pending;     // last decision not yet committed
     logic [2:0]  bitn;
     logic [7:0]  found;
@@ -126,7 +132,8 @@ module wien_cal #(
     logic        any_kept;
     logic [2:0]  qfail;
     logic [2:0]  restarts;
-    logic        fail_ref;
+    logic        fail_ref;    // search ended off target, held until reset
+    logic        ref_bad;     // no usable reference yet, cleared once one qualifies
 
     // PERIOD QUALIFICATION
     // Every period of a window must lie within 1/8 of the first, plus two counts of
@@ -134,6 +141,7 @@ module wien_cal #(
     // from 11 counts a period (0.36 MHz) up.
     wire [10:0] deviation = period > first ? period - first : first - period;
     wire        bad       = deviation > (first >> 3) + 11'(SLACK);
+    wire        in_range  = period >= 11'(QMIN) && period <= 11'(QMAX);
 
     // The settle period is held to the same bound against the first, because a glitch in it
     // moves the window's start by part of a period, which no later period shows.
@@ -167,6 +175,7 @@ module wien_cal #(
             code     <= RESET_CODE;
             done     <= 1'b0;
             fail_ref <= 1'b0;
+            ref_bad  <= 1'b0;
         end else begin
             case (state)
                 S_IDLE: begin
@@ -175,21 +184,31 @@ module wien_cal #(
                 end
 
                 // REFERENCE QUALIFICATION
-                // The first count read after reset covers the oscillator's start-up, so it is
-                // skipped.
+                // Two periods in range and within 1/8 of each other start the search. The
+                // first count read after reset covers the oscillator's start-up, so it is
+                // skipped. A crystal still starting sends runts and gaps, so the search waits
+                // here, and after eight bad periods fail shows until the reference qualifies.
                 S_QUAL: begin
                     if (phase == 5'd0) begin
                         phase <= 5'd1;
-                    end else if (period >= 11'(QMIN) && period <= 11'(QMAX)) begin
-                        state <= S_WIN;
-                        phase <= 5'd0;
-                        qfail <= 3'd0;
-                        bitn  <= 3'd7;
-                        found <= 8'd0;
-                        code  <= 8'h80;
+                    end else if (phase == 5'd2 && in_range && !bad) begin
+                        state    <= S_WIN;
+                        phase    <= 5'd0;
+                        qfail    <= 3'd0;
+                        restarts <= 3'd0;
+                        ref_bad  <= 1'b0;
+                        bitn     <= 3'd7;
+                        found    <= 8'd0;
+                        any_kept <= 1'b0;
+                        code     <= 8'h80;
                     end else begin
-                        qfail <= qfail + 3'd1;
-                        if (qfail == 3'd7) fail_ref <= 1'b1;
+                        // this period opens the next try if it is in range
+                        first <= period;
+                        phase <= in_range ? 5'd2 : 5'd1;
+                        if (phase == 5'd2 || !in_range) begin
+                            if (qfail == 3'd7) ref_bad <= 1'b1;
+                            else               qfail   <= qfail + 3'd1;
+                        end
                     end
                 end
 
@@ -204,10 +223,12 @@ module wien_cal #(
                         phase   <= phase == 5'd0 ? 5'd0 : 5'd1;
                         code    <= trial;
                         if (restarts == 3'(RESTARTS)) begin
-                            state    <= S_DONE;
-                            done     <= 1'b1;
-                            fail_ref <= 1'b1;
-                            code     <= RESET_CODE;
+                            // the reference is not clean yet: qualify it again
+                            state   <= S_QUAL;
+                            phase   <= 5'd1;
+                            qfail   <= 3'd0;
+                            ref_bad <= 1'b1;
+                            code    <= RESET_CODE;
                         end else begin
                             restarts <= restarts + 3'd1;
                         end
@@ -255,6 +276,6 @@ module wien_cal #(
     end
 
     // fail_wd stays unsynchronised: with no reference there is no clk_ref edge to carry it
-    assign fail = fail_ref | fail_wd;
+    assign fail = fail_ref | ref_bad | fail_wd;
 
 endmodule

@@ -10,8 +10,11 @@ module lcase #(
     parameter int  EN_PULSE_BIT   = -1,     // 3 us en pulse in this bit's window
     parameter real OSC_DEAD_AT_US = -1.0,   // oscillator stops (0: never starts)
     parameter real REF_STOP_AT_US = -1.0,   // reference stops, low
+    parameter real REF_START_AT_US = -1.0,  // reference low until this time
     parameter real REF_RUNT_AT_US = -1.0,   // one runt in the low phase after this time
     parameter real RUNTS_FROM_US  = -1.0,   // a runt in every period from this time
+    parameter real RUNTS_UNTIL_US = -1.0,   // and up to this time
+    parameter real FAIL_AT_US     = -1.0,   // fail high and done low at this time
     parameter int  GLITCH         = 0,      // 1 runt, 2 gap, 3 notch
     parameter int  GLITCH_BIT     = 7,      // in this bit's window
     parameter int  GLITCH_PERIOD  = 1,      // in this period of it, 1..16 (0 settle)
@@ -20,6 +23,8 @@ module lcase #(
     output int nfail
 );
     localparam real T_REF_NS = 1.0e9 / 32768.0;
+    localparam real T_CLEAN_NS = 1000.0 * (REF_START_AT_US > RUNTS_UNTIL_US ? REF_START_AT_US
+                                                                         : RUNTS_UNTIL_US);
 
     logic ref_ideal = 1'b0, runt = 1'b0, gap = 1'b0, notch = 1'b0;
     logic rst_n, en, en_osc, clk_osc, done, fail;
@@ -36,6 +41,7 @@ module lcase #(
     initial forever begin
         #(T_REF_NS / 2.0);
         if (REF_STOP_AT_US >= 0.0 && $realtime >= REF_STOP_AT_US * 1000.0) ref_ideal = 1'b0;
+        else if ($realtime < REF_START_AT_US * 1000.0) ref_ideal = 1'b0;
         else ref_ideal = ~ref_ideal;
     end
 
@@ -56,7 +62,7 @@ module lcase #(
         #(RUNTS_FROM_US * 1000.0);
         forever begin
             @(posedge ref_ideal);
-            one_runt(23000.0);
+            if (RUNTS_UNTIL_US < 0.0 || $realtime < RUNTS_UNTIL_US * 1000.0) one_runt(23000.0);
         end
     end
 
@@ -94,6 +100,11 @@ module lcase #(
     end
 
     always @(posedge done) t_done = $realtime;
+
+    initial if (FAIL_AT_US >= 0.0) begin
+        #(FAIL_AT_US * 1000.0);
+        check(fail === 1'b1 && done === 1'b0, "fail not shown while the reference is unusable");
+    end
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -149,24 +160,28 @@ module lcase #(
 
         // CHECKS
         check((^{code, done, fail}) !== 1'bx, "unknown output");
-        if (EXPECT == 0 || EXPECT == 4) begin
+        if (EXPECT == 0 || EXPECT == 4 || EXPECT == 8) begin
             check(done === 1'b1, "not done");
             check(fail === 1'b0, "fail set");
             check(f >= 0.998 && f <= 1.012, $sformatf("lands at %.4f MHz", f));
         end
         case (EXPECT)
-            0: check(t_done > 0.0 && periods <= 152.0 && (!restarted_by_en || periods >= 149.0),
+            0: check(t_done > 0.0 && periods <= 152.0 && (!restarted_by_en || periods >= 150.0),
                      $sformatf("%.2f reference periods to done", periods));
             // one window restarted: at least one period longer, at most one window more
-            4: check(t_done > 0.0 && periods > 150.0 && periods <= 170.0,
+            4: check(t_done > 0.0 && periods > 151.0 && periods <= 171.0,
                      $sformatf("%.2f reference periods to done, no single restart", periods));
             1: check(done === 1'b1 && fail === 1'b1 && code === 8'd255, "no saturation at 255");
             2: check(done === 1'b1 && fail === 1'b1 && code === 8'd0, "no saturation at 0");
             3: check(fail === 1'b1, "fail not set");
-            5: check(done === 1'b1 && fail === 1'b1 && code === cal.RESET_CODE,
-                     "no fail with the reset code after the restarts");
+            5: check(done === 1'b0 && fail === 1'b1 && code === cal.RESET_CODE,
+                     "not waiting at the reset code with fail set");
             6: check(done === 1'b1 && fail === 1'b0 && code === 8'd255,
                      "no clean saturation at 255 within 2%");
+            // from the first clean reference period: one search and one window restart
+            8: check(t_done > 0.0 && t_done - T_CLEAN_NS <= T_REF_NS * 170.0,
+                     $sformatf("done %.1f us after the reference is clean",
+                               (t_done - T_CLEAN_NS) / 1000.0));
             default: check(1'b0, "unknown expectation");
         endcase
         $display("case %0s: code %0d done %b fail %b, %.4f MHz, %.2f periods to done: %0s",
@@ -176,7 +191,7 @@ endmodule
 
 module tb_logic;
     localparam string C = "tests/cases/";
-    int n[0:31];
+    int n[0:33];
 
     // CORNERS AND RANGE
     lcase #(.TABLE({C, "table_typ.txt"}),     .NAME("typical"))               c0 (n[0]);
@@ -209,6 +224,10 @@ module tb_logic;
             .REF_RUNT_AT_US(1500.0))                                            c12 (n[12]);
     lcase #(.TABLE({C, "table_typ.txt"}), .NAME("runts_every_period"), .EXPECT(5),
             .RUNTS_FROM_US(1000.0))                                             c13 (n[13]);
+    lcase #(.TABLE({C, "table_typ.txt"}), .NAME("reference_starts_late"), .EXPECT(8),
+            .REF_START_AT_US(2000.0), .FAIL_AT_US(1500.0))                      c32 (n[32]);
+    lcase #(.TABLE({C, "table_typ.txt"}), .NAME("crystal_start_runts"), .EXPECT(8),
+            .RUNTS_FROM_US(0.0), .RUNTS_UNTIL_US(3000.0), .FAIL_AT_US(2900.0))  c33 (n[33]);
 
     // RUNTS AND GAPS IN A WINDOW
     lcase #(.TABLE({C, "table_typ.txt"}), .NAME("runt_bit7_early"),  .EXPECT(4),

@@ -337,12 +337,32 @@ From the benches calib, startup, clock, clkgate and logic, at the corners named,
     (unit tests in tests/test_settle.py); with the fault, calib at tt then finds code 252 at
     1.150 MHz and main_tt is missed, as it must be.
 
+19. A reference that starts after EN, or a crystal's start-up runts, ended the search with
+    fail high (design review L3): the watchdog's fail was held until reset, eight bad
+    periods in qualification set fail for good, and an eighth window restart ended the
+    search at the reset code. Cause: fail mixed two meanings, a search that ended off
+    target and a reference not yet usable. Fix: the search now waits in qualification for
+    two consecutive periods in range and within 1/8 of each other, an eighth window restart
+    goes back there at the reset code, and the watchdog's fail and qualification's fail
+    clear once the reference qualifies. The second qualified period adds one reference
+    period to the clean search (150.47 periods, bench logic). New logic bench cases
+    reference_starts_late and crystal_start_runts fail on the logic before this change
+    (fail still high at 12 ms) and pass after it. The whole calibration on transistors
+    below ran the logic before this change.
+20. The routed logic's share of CI: the flow alone took 4 min 47 s of wall and 17 min of
+    CPU (ABC's speed script, 1861 cells after the flow, pin access 4 min of CPU in both
+    global and detailed routing), and under CI's load about 10 min. Fix: ABC's area script,
+    since the 100 ns clock leaves over 90 ns of setup slack: 1399 cells, 3 min 12 s of wall
+    and 10 min of CPU alone, still no routing violation, setup slack 93.54 ns and hold
+    slack 0.071 ns (flow run by hand on a0af24a).
+
 Still open: the model's table is taken 20 us after EN, about 0.1 % below the settled
 frequency at tt and fast_hot; the model does not carry vcm's settling after EN.
 
 #### The whole calibration on transistors (make cosim)
 
-Outside CI we ran the search itself on transistors once, at tt: `make cosim`, which runs
+Outside CI we ran the search itself on transistors once, at tt, with the logic of
+a6acd8c (one qualified reference period before the search, item 19 above): `make cosim`, which runs
 `signoff sim benches/cosim.toml cosim --corner tt --out build/cosim`, with the OTA, the
 resistors and the arms extracted and the other blocks on their schematic. The deck
 (benches/cosim.py) holds wien_top in the bench fixture as the other whole-IP benches do.
