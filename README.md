@@ -17,7 +17,7 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
                                                                 code[7:0] done fail
 ```
 
-Results of `.ci/run` on a fresh clone of c66c0d4 (30 min 1 s on 8 cores).
+Results of `.ci/run` on a fresh clone of 13b3321 (29 min 15 s on 8 cores).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other
@@ -33,7 +33,7 @@ row names is shown (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85
 | duty at the code found | 48.8 % | 40-60 % | slow_cold | met, extracted core |
 | duty_mc: 20 mismatch samples at code 93 | 47.9 % | 40-60 % | tt | met, extracted core |
 | cal_model_f: landing on the model | 1.0036 MHz | 0.988-1.012 | slow_cold | met, model |
-| cal_model_time: reset to done | 4.561 ms | <= 5 ms | all | met, model |
+| cal_model_time: reset to done | 4.592 ms | <= 5 ms | all | met, model |
 | model_agree: model against transistors | 0.066 % | <= 0.6 % | tt | met, model and extracted core |
 | trim_top: f at code 0 | 1.6511 MHz | >= 1.65 | tt | met, extracted core |
 | trim_bottom: f at code 255 | 0.5983 MHz | <= 0.60 | tt | met, extracted core |
@@ -44,7 +44,7 @@ row names is shown (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85
 | logic_bench: failed checks | 0 | 0 | Icarus | met, logic |
 | logic_reset: unknown bits after reset | 0 | 0 | Icarus | met, logic |
 | flow_drc: routing violations | 0 | 0 | OpenROAD | met, flow |
-| flow_setup / flow_hold: worst slack, 5 % derate | 93.58 / 0.067 ns | >= 0 | slow, fast | met, flow |
+| flow_setup / flow_hold: worst slack, 5 % derate | 93.49 / 0.071 ns | >= 0 | slow, fast | met, flow |
 | thd (stretch) | 18.4 % | <= 5 % | tt | missed, extracted core |
 | vsens (stretch) | 1.032 % | <= 1 % | tt | missed, extracted core |
 

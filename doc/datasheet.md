@@ -32,27 +32,34 @@ The calibration logic (rtl/wien_cal.sv) is a separate synthesisable block.
 | en | in | the IP's EN; low for any time restarts the search |
 | code[7:0] | out | trim code, 93 (the tt 1.000 MHz code) until the search ends |
 | done | out | the search has ended and code is latched |
-| fail | out | the result cannot be trusted (see Operation) |
+| fail | out | with done low, no usable reference yet; with done high, the search ended off target (see Operation) |
 
 ## Operation
 
 When EN rises, the bias, the common-mode node and the comparator start, and the EN edge
 kicks the loop. The clock is regular (every period within 2 % of the settled one, duty
-40-60 %) within the start-up time below. The logic then skips one reference period,
-qualifies the next one (11 to 86 oscillator cycles), and tries each bit from the MSB down
-for 16 reference periods, keeping it while the count is above 488. Every period of a
-window, the settle period before it and the period after it must lie within 1/8 of the
-window's first period plus two counts. A runt or a gap in the reference restarts that
-bit's window. With a clean reference the search takes 149.5 reference periods (4.56 ms)
-and ends within one trim step above 1.000 MHz. The code and done are then latched and the
-logic is idle.
+40-60 %) within the start-up time below. The logic then skips one reference period and
+waits for two periods in a row that each hold 11 to 86 oscillator cycles and lie within
+1/8 of each other. It then tries each bit from the MSB down for 16 reference periods,
+keeping it while the count is above 488. Every period of a window, the settle period
+before it and the period after it must lie within 1/8 of the window's first period plus
+two counts. A runt or a gap in the reference restarts that bit's window, and after the
+eighth restart the logic goes back to the reset code and qualifies the reference again.
+With a clean reference the search takes 150.5 reference periods
+(bench logic, model) and ends within one trim step above 1.000 MHz. The code and done are
+then latched and the logic is idle.
 
-fail is set when the final count is more than 9 counts (1.8 %) off 488, when a window counts fewer than
-176 cycles (the oscillator stopped), when no reference edge arrives for 344 oscillator
-cycles, or when an eighth window goes bad, which also ends the search at the reset code.
-The microcontroller should raise EN once the 32.768 kHz clock runs, and toggle EN to search
-again when fail is set. A reference that starts after EN, or the runts of a crystal that is
-still starting, end the search with fail set.
+done and fail together give the state of the search:
+
+| done | fail | state |
+|---|---|---|
+| 0 | 0 | searching |
+| 0 | 1 | waiting: no reference edge for 344 oscillator cycles, or eight bad periods before two good ones in a row (a reference with runts or gaps, or an oscillator that does not run). The search goes on by itself once the reference is clean. |
+| 1 | 0 | trimmed, the final count within 9 counts (1.8 %) of 488 |
+| 1 | 1 | ended off target: the final count more than 9 counts off 488 (out of the trim range), or a window counted fewer than 176 cycles (the oscillator stopped). Held until EN or rst_n restarts the search. |
+
+EN can rise before the 32.768 kHz clock runs. The search waits for the reference, and the
+runts and gaps of a crystal that is still starting only delay done.
 
 When EN falls, the clock finishes its high phase and stays low. The held enable of the
 bias, the common-mode node and the comparator falls with it, or, if the oscillator has
@@ -68,7 +75,7 @@ Extracted core, bench calib unless noted; minimum and maximum over the three cor
 | code found by the calibration (model) | 93 | 6 | 236 | 6 | 236 | 1-254 |
 | frequency at the code found (MHz) | 1.0036 | 1.0038 | 1.0021 | 1.0021 | 1.0038 | 0.98-1.02 |
 | frequency where the model lands (MHz, model) | 1.0030 | 1.0036 | 1.0024 | 1.0024 | 1.0036 | 0.988-1.012 |
-| reset to done (ms, model) | 4.561 | 4.561 | 4.561 | 4.561 | 4.561 | 5 |
+| reset to done (ms, model) | 4.592 | 4.592 | 4.592 | 4.592 | 4.592 | 5 |
 | model against transistors, worst of 3 codes (%) | 0.066 | 0.028 | 0.040 | 0.028 | 0.066 | 0.6 |
 | supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.90 | 4.11 | 12.90 | 12 at tt |
 | duty cycle at the code found (%) | 49.8 | 48.8 | 50.0 | 48.8 | 50.0 | 40-60 |
@@ -144,7 +151,7 @@ it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
 - THD at SINE: 18.4 % (bench clock, extracted core; the stretch goal is 5 %).
 - Frequency change at code 93 from 1.08 to 1.32 V: 1.032 % (bench vsens, extracted core; the stretch goal is 1 %).
 - Current 15-22 us after EN falls with the oscillator stalled: 5.88 nA (bench enhold).
-- Calibration logic after the kit's stock OpenROAD flow: no routing violation, worst setup slack 93.58 ns and hold slack 0.067 ns at the slow and fast corners with a 5 % derate (bench flow).
+- Calibration logic after the kit's stock OpenROAD flow: no routing violation, worst setup slack 93.49 ns and hold slack 0.071 ns at the slow and fast corners with a 5 % derate (bench flow).
 
 ## Plots
 
@@ -170,7 +177,7 @@ it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
 
 ## Source of the figures
 
-- CI run: `.ci/run` on a fresh clone of c66c0d4 (30 min 1 s on 8 cores), which
+- CI run: `.ci/run` on a fresh clone of 13b3321 (29 min 15 s on 8 cores), which
   runs `signoff run` on signoff/wien.toml and signoff/core.toml. Every table above that
   names bench calib, startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt
   comes from it, with the core extracted from layout/core.py's layout. The plots are typed

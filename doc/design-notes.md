@@ -354,7 +354,12 @@ From the benches calib, startup, clock, clkgate and logic, at the corners named,
     global and detailed routing), and under CI's load about 10 min. Fix: ABC's area script,
     since the 100 ns clock leaves over 90 ns of setup slack: 1399 cells, 3 min 12 s of wall
     and 10 min of CPU alone, still no routing violation, setup slack 93.54 ns and hold
-    slack 0.071 ns (flow run by hand on a0af24a).
+    slack 0.071 ns (flow run by hand on a0af24a). The CI run of 13b3321 took 29 min 15 s
+    (spec stage 1366 s against 1413 s, planted faults 377 s). Its flow took 8.1 min under
+    the load and ended at 20.8 min; the spec stage now ends with the whole-IP benches
+    clkgate and vsens, which start after the 20 mismatch samples of bench clock. Every
+    analog figure of that run equals the CI run of c66c0d4, and so do the model tables and
+    the plots typed out from it.
 
 Still open: the model's table is taken 20 us after EN, about 0.1 % below the settled
 frequency at tt and fast_hot; the model does not carry vcm's settling after EN.
