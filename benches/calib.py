@@ -10,6 +10,7 @@ import tran  # noqa: E402
 ROOT = os.getcwd()
 N_PER = 12           # periods averaged
 T_SETTLE_US = 26.0   # enable at 6 us plus the 20 us start-up budget (start-up is under 1.3 us)
+CHECK_STOP = 0.94    # a check run stops 6 % slow of the model's clock, which agrees within 0.6 %
 WORKERS = 10         # the ten table codes at once; one ngspice thread each
 
 # The table's code-0 run steps to code 128 once its window is over, and the code-128 run is
@@ -108,9 +109,11 @@ def main():
     print(f"model: code {code}, fail {int(cal['fail'])}, {cal['ref_periods']:.2f} reference "
           f"periods")
 
-    # 4. transistors at the found code and two codes outside the table
+    # 4. transistors at the found code and two codes outside the table, each run stopped
+    # from its clock on the model
     checks = measure.check_codes(code)
-    runs = run_many([code] + checks, vdd, outdir)
+    runs = run_many([code] + checks, vdd, outdir,
+                    {c: {"f_min_mhz": CHECK_STOP * measure.f_model(fit, c)} for c in [code] + checks})
     pairs = []
     for c in [code] + checks:
         fm = measure.f_model(fit, c)

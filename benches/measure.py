@@ -1,18 +1,3 @@
-"""Measurements of the command bench calib: reading ngspice's figures, building the model's
-table from the transistor runs, and comparing the model with the transistors.
-
-    f(c) = f0 / (1 + U + k U^2),   U = sum_i c_i u_i
-    f(t) = f(c) + g (m(t) - f(c)),   tau dm/dt = f(c) - m
-
-u_i is bit i's share of the period (its switched capacitance over the fixed one); k bends
-the period's growth with U. From the runs at codes 0, 2^i and 255: w_i = f0 / f(2^i) - 1 =
-u_i + k u_i^2 for each bit alone, and code 255 (all bits) fixes k. g and tau are the part
-of a code step that settles slowly and its time constant, from a run stepped from code 0
-to 128 against a run held at 128.
-
-Every function raises MeasureError on a missing, unreadable or impossible input; nothing is
-ever read as zero.
-"""
 import bisect
 import math
 import re

@@ -1,5 +1,3 @@
-"""Transients of the whole oscillator (wien_top in the bench fixture) at a list of codes,
-run in parallel, each in its own folder, for the command benches calib and trim."""
 import concurrent.futures as cf
 import os
 import subprocess
@@ -102,10 +100,12 @@ echo "t_window_us = $&t_window_us"
 """
 
 
-def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, edges=False):
+def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, edges=False,
+             f_min_mhz=None):
     """Run one deck (see deck) in its own folder and return its figures; with edges, also
     "rise", CLK's rising edges (s) over the whole run. A stepped run's window must end
-    before the step."""
+    before the step. f_min_mhz, the slowest clock expected at this code, sizes the first
+    run's stop in place of the corner's floor."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     if edges and t_stop_us is None:
         raise measure.MeasureError("a run that writes its edges needs its stop time")
@@ -113,7 +113,7 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
     d = os.path.join(outdir, name)
     os.makedirs(d, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    for f_min in (None, F_SLOWEST_MHZ):
+    for f_min in (f_min_mhz, F_SLOWEST_MHZ):
         with open(os.path.join(d, "run.sp"), "w") as f:
             f.write(deck(code, vdd, header, netlist, settle_us, periods, step, t_stop_us, edges,
                          f0_floor(corner), f_min))
@@ -144,7 +144,7 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
 
 def run_many(codes, vdd, outdir, settle_us, periods, workers, options=None):
     """run_code at every code, workers at once; options maps a code to run_code's keyword
-    arguments (step, t_stop_us, edges)."""
+    arguments (step, t_stop_us, edges, f_min_mhz)."""
     options = options or {}
     with cf.ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {c: ex.submit(run_code, c, vdd, outdir, settle_us, periods, **options.get(c, {}))

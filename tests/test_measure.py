@@ -1,6 +1,3 @@
-"""Tests of the calib bench's measurements (model/measure.py): known answers tight enough
-to catch a factor of 2 or a swapped sign, both orders where a worst is picked, and missing
-or garbled inputs, which must fail."""
 import os
 import sys
 import unittest

@@ -1,6 +1,3 @@
-"""Tests of the oscillator model (model/wien_osc_model.sv) in Icarus, through tb/tb_model.sv:
-its clock against its equations after a code step, its current, and tables that are
-missing, garbled or out of range, which must stop it."""
 import math
 import os
 import subprocess

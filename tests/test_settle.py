@@ -1,6 +1,3 @@
-"""Tests of the settling measurements of bench calib (model/measure.py, benches/calib.py): runs
-with a known slow part after a code step, found back to a few percent, with the signs and
-factors of two that a slip would give, and garbled inputs, which must fail."""
 import math
 import pathlib
 import os
@@ -239,7 +236,7 @@ class Rerun(unittest.TestCase):
     GOOD = ("f_mhz = 1.0\\nidd_ua = 7.6\\nduty_pct = 50\\namp_mv = 330\\nt_su_us = 0.9\\n"
             "t_window_us = 38.0\\n").replace("\\n", "\n")
 
-    def run_with(self, logs):
+    def run_with(self, logs, **kw):
         decks = []
 
         def fake(argv, cwd, capture_output, text):
@@ -250,7 +247,7 @@ class Rerun(unittest.TestCase):
                "SIGNOFF_CORNER": "tt"}
         with tempfile.TemporaryDirectory() as d, mock.patch.dict(os.environ, env), \
                 mock.patch.object(tran.subprocess, "run", side_effect=fake):
-            figs = tran.run_code(1, 1.2, d, 26.0, 12)
+            figs = tran.run_code(1, 1.2, d, 26.0, 12, **kw)
         return figs, decks
 
     def test_window_past_the_stop_runs_again_longer(self):
@@ -261,6 +258,16 @@ class Rerun(unittest.TestCase):
         # 16 periods at the slowest clock, 0.97 MHz / (1 + 0.0069 x 255)
         self.assertIn("tran 2n 71.518u 0 2n", decks[1])
         self.assertEqual(figs["f_mhz"], 1.0)
+
+    def test_expected_clock_sets_the_first_stop(self):
+        # 16 periods at 1.0 MHz after 26 us, then the slowest clock if the window outlasts it
+        _, decks = self.run_with([self.GOOD], f_min_mhz=1.0)
+        self.assertIn("tran 2n 42.000u 0 2n", decks[0])
+        _, decks = self.run_with([self.GOOD], f_min_mhz=2.0)
+        self.assertIn("tran 2n 34.000u 0 2n", decks[0])
+        _, decks = self.run_with(["Error: measure  tb  when(WHEN) : out of interval\n",
+                                  self.GOOD], f_min_mhz=2.0)
+        self.assertIn("tran 2n 71.518u 0 2n", decks[1])
 
     def test_good_run_is_not_repeated(self):
         _, decks = self.run_with([self.GOOD])

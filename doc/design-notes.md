@@ -101,6 +101,16 @@ nets are probed as xNAME.xdut.NET.
 ngspice's devices are silent in transient, so every start-up starts from the EN kick alone
 and is the deterministic start-up, not one from noise.
 
+calib fits the model's table from its runs (benches/measure.py). From codes 0, 2^i and 255,
+w_i = f0 / f(2^i) - 1 = u_i + k u_i^2 for each bit alone, and code 255 (all bits) fixes k.
+g and tau, the slowly settling part of a code step and its time constant, come from a run
+stepped from code 0 to 128 against a run held at 128. The whole-oscillator runs of calib
+and trim (benches/tran.py) run in parallel, each in its own folder on one ngspice thread.
+Every measurement raises an error on a missing, unreadable or impossible input and never
+reads it as zero. The unit tests in tests/ feed them signals with known answers, tight
+enough to catch a factor of two or a swapped sign, in both orders where a worst is picked,
+and missing or garbled inputs, which must fail.
+
 ## Failures, causes and fixes
 
 ### wien_cm, wien_bias and the bench's reference
