@@ -370,6 +370,12 @@ From the benches calib, startup, clock, clkgate and logic, at the corners named,
     clkgate and vsens, which start after the 20 mismatch samples of bench clock. Every
     analog figure of that run equals the CI run of c66c0d4, and so do the model tables and
     the plots typed out from it.
+21. The planted fault code_bus_reversed still cost 377 s of CI: with the bus reversed,
+    calib's check run at code 85 runs at the weights of code 170, outlasted its stop and ran
+    again. Fix: calib stops its check runs from their clock on the model fitted at that
+    corner (6 % slow of it), which knows the reversed weights from the table runs. The CI run
+    of 3615627 took 26 min 11 s (spec stage 1286 s, planted faults 272 s), with every
+    analog figure as in the run of 13b3321.
 
 Still open: the model's table is taken 20 us after EN, about 0.1 % below the settled
 frequency at tt and fast_hot; the model does not carry vcm's settling after EN.
