@@ -30,7 +30,7 @@ The calibration logic (rtl/wien_cal.sv) is a separate synthesisable block.
 | clk_ref | in | 32.768 kHz crystal clock |
 | rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
 | en | in | the IP's EN; low for any time restarts the search |
-| code[7:0] | out | trim code, 93 (the tt 1.000 MHz code) until the search ends |
+| code[7:0] | out | trim code: 93 (the tt 1.000 MHz code) from reset and while the reference is qualified, the trial codes during the search, then the code found |
 | done | out | the search has ended and code is latched |
 | fail | out | with done low, no usable reference yet; with done high, the search ended off target (see Operation) |
 
@@ -164,7 +164,7 @@ it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
 ## Known limits
 
 - The largest trim step at tt is 0.7045 % at the carry 0->1, over 0.7 %
-  (three recorded attempts, see the attempts notes for trim_step). The 5 % reach margins
+  (six recorded attempts, see the attempts notes for trim_step). The 5 % reach margins
   beyond the corners are not met (f(0) 1.0463 MHz at slow_cold, f(255)
   0.9557 MHz at fast_hot).
 - SINE's capacitance is over the 30 fF budget; the arms are tuned with it in place.
