@@ -40,30 +40,44 @@ _MONITOR = {
 def parse_monitor(text):
     """The monitor's lines 'cosim KIND TIME_US VALUES...' as lists of tuples, by kind.
 
-    A line that starts with 'cosim ' and does not read exactly (an unknown bit, an unknown
-    kind, a time that is no number) raises MeasureError, as do times that go backwards.
+    Of the lines of one kind at one time the last counts: it holds the state at the end of
+    that time step. A line that starts with 'cosim ' and does not read exactly (an unknown
+    bit, an unknown kind, a time that is no number) raises MeasureError unless a line of its
+    kind at the same time follows it, and so do times that go backwards.
     """
     out = {k: [] for k in _MONITOR}
+    unread = {}          # kind: (time text, line) of a line that a later one must replace
     for line in text.splitlines():
         if not line.startswith("cosim "):
             continue
         parts = line.split(" ", 2)
         if len(parts) < 3 or parts[1] not in _MONITOR:
             raise MeasureError(f"unreadable monitor line {line!r}")
-        pattern, types = _MONITOR[parts[1]]
-        m = re.fullmatch(pattern, parts[2].strip())
-        if not m:
-            raise MeasureError(f"unreadable monitor line {line!r}")
+        kind, rest = parts[1], parts[2].strip()
+        when = rest.split(" ", 1)[0]
+        if kind in unread and unread[kind][0] != when:
+            raise MeasureError(f"unreadable monitor line {unread[kind][1]!r}")
+        unread.pop(kind, None)
+        pattern, types = _MONITOR[kind]
+        m = re.fullmatch(pattern, rest)
         try:
-            row = tuple(f(x) for f, x in zip(types, m.groups()))
+            row = tuple(f(x) for f, x in zip(types, m.groups())) if m else None
         except ValueError:
-            raise MeasureError(f"unreadable monitor line {line!r}") from None
+            row = None
+        if row is None:
+            unread[kind] = (when, line)
+            continue
         if not (row[0] >= 0.0 and row[0] < 1e9):
             raise MeasureError(f"bad time in monitor line {line!r}")
-        rows = out[parts[1]]
+        rows = out[kind]
         if rows and row[0] < rows[-1][0]:
             raise MeasureError(f"monitor time goes backwards at {line!r}")
-        rows.append(row)
+        if rows and row[0] == rows[-1][0]:
+            rows[-1] = row
+        else:
+            rows.append(row)
+    for _, line in unread.values():
+        raise MeasureError(f"unreadable monitor line {line!r}")
     return out
 
 

@@ -17,13 +17,20 @@ module wien_cal_cosim (
     );
 
     // MONITOR
-    // One line an event, times in us. The lines at a reference edge read the logic's state
-    // before the edge, as its own flops do.
-    always @(code or done or fail)
-        $display("cosim code %.4f %0d %b %b", $realtime / 1.0e3, code, done, fail);
+    // One line an event, times in us. The outputs are strobed at the end of their time
+    // step, after every flop of it has settled. The lines at a reference edge read the
+    // logic's state before the edge, as its own flops do.
+    real t_code, t_pins;    // us; $strobe takes no expressions in Icarus
 
-    always @(pins)
-        $display("cosim pins %.4f %0d", $realtime / 1.0e3, pins);
+    always @(code or done or fail) begin
+        t_code = $realtime / 1.0e3;
+        $strobe("cosim code %.4f %0d %b %b", t_code, code, done, fail);
+    end
+
+    always @(pins) begin
+        t_pins = $realtime / 1.0e3;
+        $strobe("cosim pins %.4f %0d", t_pins, pins);
+    end
 
     always @(posedge clk_ref)
         $display("cosim ref %.4f %0d %0d %0d %0d", $realtime / 1.0e3, cal.count, cal.period,

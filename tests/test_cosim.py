@@ -52,6 +52,23 @@ class Monitor(unittest.TestCase):
             with self.assertRaises(MeasureError, msg=bad):
                 cosim.parse_monitor(bad + "\n")
 
+    def test_last_line_of_a_time_counts(self):
+        # an unknown within a time step, settled by a later line at the same time
+        mon = cosim.parse_monitor("cosim code 0.0000 93 0 x\ncosim pins 0.0 93\n"
+                                  "cosim code 0.0000 93 0 0\ncosim code 1.0 128 0 0\n")
+        self.assertEqual(mon["code"], [(0.0, 93, 0, 0), (1.0, 128, 0, 0)])
+        for first, last in ((0, 1), (1, 0)):
+            mon = cosim.parse_monitor(f"cosim code 2.0 93 0 {first}\n"
+                                      f"cosim code 2.0 93 0 {last}\n")
+            self.assertEqual(mon["code"], [(2.0, 93, 0, last)])
+
+    def test_unknown_left_standing_fails(self):
+        for text in ("cosim code 0.0 93 0 0\ncosim code 0.0 93 0 x\n",
+                     "cosim code 0.0 93 0 x\ncosim code 1.0 93 0 0\n",
+                     "cosim code 0.0 93 0 x\ncosim pins 0.0 93\n"):
+            with self.assertRaises(MeasureError, msg=text):
+                cosim.parse_monitor(text)
+
     def test_time_backwards_fails(self):
         with self.assertRaises(MeasureError):
             cosim.parse_monitor("cosim pins 5.0 93\ncosim pins 4.0 92\n")

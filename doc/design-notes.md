@@ -382,8 +382,9 @@ frequency at tt and fast_hot; the model does not carry vcm's settling after EN.
 
 #### The whole calibration on transistors (make cosim)
 
-Outside CI we ran the search itself on transistors once, at tt, with the logic of
-a6acd8c (one qualified reference period before the search, item 19 above): `make cosim`, which runs
+Outside CI we ran the search itself on transistors twice, at tt: first with the logic of
+a6acd8c (one qualified reference period before the search), then with the logic that
+waits for two (item 19 above). `make cosim` runs
 `signoff sim benches/cosim.toml cosim --corner tt --out build/cosim`, with the OTA, the
 resistors and the arms extracted and the other blocks on their schematic. The deck
 (benches/cosim.py) holds wien_top in the bench fixture as the other whole-IP benches do.
@@ -405,6 +406,8 @@ and a largest step of 5 ns.
   against 2 ns was +0.009 % at 5 ns, +0.060 % at 10 ns and +0.19 % at 20 ns, and at code
   128 +0.005, +0.040 and +0.11 %. We took 5 ns (4.7 min for the 6 periods). At 2 ns the
   deck read 1.003705 MHz at code 93, and calib's own deck reads 1.003702 MHz there.
+
+First run, logic of a6acd8c:
 
 | result (extracted core, tt) | value |
 |---|---|
@@ -430,6 +433,34 @@ the same code from 26 us, of which the 5 ns step accounts for 0.01 %. We take it
 (item 9 of the drawn core), which the static benches do not wait out. This was not checked
 further.
 
+Second run, logic of 13b3321 (the current search), the same deck. Its output was read by
+the report of failure 3 below, without a new run.
+
+| result (extracted core, tt) | value |
+|---|---|
+| code found | 94 (01011110); the model's search at tt finds 93 |
+| done, fail | 1, 0 |
+| reset release to done | 4.6052 ms (150.9 reference periods) |
+| CLK after done, 32 periods from done + 20 us | 1.00053 MHz |
+| wall time, CPU time | 144.9 min including a 26.2 min pause, 117.5 min of one core |
+
+| bit | trial code | count, transistors | count, model | kept |
+|---|---|---|---|---|
+| 7 | 128 | 427 | 426 | no |
+| 6 | 64 | 558 | 557 | yes |
+| 5 | 96 | 485 | 484 | no |
+| 4 | 80 | 518 | 518 | yes |
+| 3 | 88 | 501 | 500 | yes |
+| 2 | 92 | 493 | 492 | yes |
+| 1 | 94 | 489 | 488 | yes on transistors, no on the model |
+| 0 | 95 / 93 | 486 / 489 | | no / yes |
+
+The model's counts are those of the same wrapper around wien_osc_model with the tt table
+in Icarus (reference edges 15 us later than in the deck). Code 94 runs at about 1.0005 MHz,
+488.5 counts in 16 reference periods, so whether its window reads 488 or 489 depends on the
+window's phase: the one-period shift of the search moved bit 1 across the target. Both
+landings are within one step above 1.000 MHz, as the search intends.
+
 Failures on the way:
 
 1. The first hook-up run failed with "transient stopped at 0.000 us", although the
@@ -437,7 +468,16 @@ Failures on the way:
    script read microseconds. Fix: the deck scales it to us.
 2. The long run's ngspice process was paused for 38.6 min (a stop signal sent from outside
    the run, so that a CI run had the machine to itself), then resumed. The wall time of
-   160.7 min includes that pause; without it the run took about 122 min.
+   160.7 min includes that pause; without it the run took about 122 min. The second run
+   was paused the same way for 26.2 min.
+3. The second run ended with "unreadable monitor line 'cosim code 0.0000 93 0 x'" after
+   its whole transient. Cause: the monitor printed the outputs at every change inside a
+   time step, and at 0 us fail was printed before the reset had cleared ref_bad; the next
+   line at the same time read 0. Fix: the monitor strobes the outputs at the end of their
+   time step, and the report takes the last line of a kind at one time, failing on an
+   unknown that no line at that time replaces (unit tests in tests/test_cosim.py). The
+   run's own output was then read again by the fixed report. A 6-period hook-up run with
+   the strobed monitor printed settled lines only.
 
 ### The drawn core (wien_ota, wien_res, wien_arms) and vcm
 
