@@ -17,7 +17,7 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
                                                                 code[7:0] done fail
 ```
 
-Results of `.ci/run` on a fresh clone of 3615627 (26 min 11 s on 8 cores).
+Results of `.ci/run` on a fresh clone of 1d18f25 (26 min 13 s on 8 cores).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other

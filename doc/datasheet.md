@@ -177,7 +177,7 @@ it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
 
 ## Source of the figures
 
-- CI run: `.ci/run` on a fresh clone of 3615627 (26 min 11 s on 8 cores), which
+- CI run: `.ci/run` on a fresh clone of 1d18f25 (26 min 13 s on 8 cores), which
   runs `signoff run` on signoff/wien.toml and signoff/core.toml. Every table above that
   names bench calib, startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt
   comes from it, with the core extracted from layout/core.py's layout. The plots are typed
