@@ -112,8 +112,8 @@ def main():
     # 4. transistors at the found code and two codes outside the table, each run stopped
     # from its clock on the model
     checks = measure.check_codes(code)
-    runs = run_many([code] + checks, vdd, outdir,
-                    {c: {"f_min_mhz": CHECK_STOP * measure.f_model(fit, c)} for c in [code] + checks})
+    stops = {c: {"f_min_mhz": CHECK_STOP * measure.f_model(fit, c)} for c in [code] + checks}
+    runs = run_many([code] + checks, vdd, outdir, stops)
     pairs = []
     for c in [code] + checks:
         fm = measure.f_model(fit, c)

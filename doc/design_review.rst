@@ -186,8 +186,8 @@ reason.
      - medium
      - The search waits in qualification for two consecutive periods in range and within
        1/8 of each other, and an eighth window restart sends it back there at the reset
-       code. While it waits, fail is high (watchdog, or eight bad periods) and clears once
-       the reference qualifies. fail with done high now means only a search that ended off
+       code. While it waits, fail is high (watchdog, eight bad periods, or that eighth
+       restart) and clears once the reference qualifies. fail with done high now means only a search that ended off
        target.
      - Row logic_bench, cases reference_starts_late (fail high at 1.5 ms, done with fail low
        after the reference starts at 2 ms), crystal_start_runts (runts in every period for

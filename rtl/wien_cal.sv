@@ -187,7 +187,8 @@ module wien_cal #(
                 // Two periods in range and within 1/8 of each other start the search. The
                 // first count read after reset covers the oscillator's start-up, so it is
                 // skipped. A crystal still starting sends runts and gaps, so the search waits
-                // here, and after eight bad periods fail shows until the reference qualifies.
+                // here. fail shows after eight bad periods, or once an eighth window restart
+                // has sent the search back here, until the reference qualifies.
                 S_QUAL: begin
                     if (phase == 5'd0) begin
                         phase <= 5'd1;

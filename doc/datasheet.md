@@ -54,7 +54,7 @@ done and fail together give the state of the search:
 | done | fail | state |
 |---|---|---|
 | 0 | 0 | searching |
-| 0 | 1 | waiting: no reference edge for 344 oscillator cycles, or eight bad periods before two good ones in a row (a reference with runts or gaps, or an oscillator that does not run). The search goes on by itself once the reference is clean. |
+| 0 | 1 | waiting: no reference edge for 344 oscillator cycles, eight bad periods before two good ones in a row, or an eighth window restart (a reference with runts or gaps, or an oscillator that does not run). The search goes on by itself once the reference is clean. |
 | 1 | 0 | trimmed, the final count within 9 counts (1.8 %) of 488 |
 | 1 | 1 | ended off target: the final count more than 9 counts off 488 (out of the trim range), or a window counted fewer than 176 cycles (the oscillator stopped). Held until EN or rst_n restarts the search. |
 

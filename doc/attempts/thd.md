@@ -40,7 +40,7 @@ distortion is set by the excess loop gain.
 
 A numerical tanh describing function puts numbers on this. In a loop of gain LG the tanh's
 third harmonic is 5.9 % of its fundamental at LG = 1.2, 7.6 % at 1.27 and 14.4 % at 1.62,
-and the network (RL in parallel with the lead-lag input) lets 0.81 of it through at 3 f0. An ideal
+and the network (RL in parallel with the lead-lag input) passes 0.81 of it at 3 f0. An ideal
 tanh would give 4.8 %, 6.2 % and 11.9 % at SINE. The circuit gives more (9.4 % of odd
 harmonics at 1.27, 18.9 % at 1.62), because the sine's top also runs into the PMOS
 mirror's triode region (see the attempts notes for vsens).
