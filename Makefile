@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit layout margins signoff pending osc bench codestep tables crossings cosim rtl logic clean drift mismatch
+.PHONY: test unit layout margins signoff pending osc bench codestep tables crossings cosim rtl logic clean drift mismatch armsmatch
 LOGIC_DIR ?= build/logic
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -22,17 +22,17 @@ layout:
 margins: layout
 	$(PYTHON) layout/margins.py build/gds/*.gds
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
 	@echo "== signoff/pending: open items"; cat signoff/pending
 
 # the main job: the oscillator at typical, trimmed on the model, then on transistors
-osc:
+osc: layout
 	signoff sim signoff/wien.toml calib --corner tt
 
-bench:
+bench: layout
 	signoff sim signoff/wien.toml $(B) --corner $(CORNER)
 
 # two ngspice runs at once, because other work shares the machine; logs in build/codestep.
@@ -114,3 +114,7 @@ drift: layout
 # the whole calibration under mismatch at tt (benches/mismatch.toml), one sample at a time
 mismatch: layout
 	signoff sim benches/mismatch.toml calib --corner tt -j 1 --out build/mismatch
+
+# every adjacent trim step by AC under mismatch at tt (benches/armsmatch.toml), one sample at a time
+armsmatch: layout
+	signoff sim benches/armsmatch.toml acsweep --corner tt -j 1 --out build/armsmatch

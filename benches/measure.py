@@ -203,11 +203,13 @@ CARRIES = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 1
 TRIM_CODES = sorted({0, 255} | {c for pair in CARRIES for c in pair})
 
 
-def carry_steps(f_mhz):
-    """Relative frequency step f(a)/f(b) - 1 in percent at each carry a -> b = a + 1, where
-    the trim's largest steps lie, and the largest magnitude of them."""
+def pair_steps(f_mhz, pairs):
+    """Relative frequency step f(a)/f(b) - 1 in percent at each pair (a, b), and the largest
+    magnitude of them."""
+    if not pairs:
+        raise MeasureError("no steps to take")
     steps = {}
-    for a, b in CARRIES:
+    for a, b in pairs:
         for c in (a, b):
             if c not in f_mhz:
                 raise MeasureError(f"no frequency at code {c}")
@@ -215,6 +217,96 @@ def carry_steps(f_mhz):
                 raise MeasureError(f"bad frequency at code {c}: {f_mhz[c]}")
         steps[(a, b)] = 100.0 * (f_mhz[a] / f_mhz[b] - 1.0)
     return steps, max(abs(s) for s in steps.values())
+
+
+def carry_steps(f_mhz):
+    """pair_steps at each carry a -> b = a + 1, where the trim's largest steps lie if the
+    bits add."""
+    return pair_steps(f_mhz, CARRIES)
+
+
+# ---- every adjacent step (bench acsweep) ------------------------------------------------
+
+_SWEEP_LINE = re.compile(r"^\s*f0_run(\d+)_code(\d+)\s*=\s*(\S+)\s*$")
+
+
+def parse_sweep(text, codes):
+    """[(code, f0)] in run order from an acsweep log, whose run k prints
+    'f0_runK_codeC = value'. Every run of codes must print once, in order, a finite positive
+    value; a line that starts as such a record and does not read as one fails."""
+    found = {}
+    for line in text.splitlines():
+        if not line.lstrip().startswith("f0_run"):
+            continue
+        m = _SWEEP_LINE.match(line)
+        if not m or not re.fullmatch(_NUM, m.group(3)):
+            raise MeasureError(f"garbled sweep line: {line.strip()!r}")
+        k, code, value = int(m.group(1)), int(m.group(2)), float(m.group(3))
+        if k in found:
+            raise MeasureError(f"run {k} printed twice")
+        if not k < len(codes) or code != codes[k]:
+            raise MeasureError(f"run {k} printed code {code}, not the code it was given")
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"bad f0 at code {code}: {value}")
+        found[k] = value
+    missing = [codes[k] for k in range(len(codes)) if k not in found]
+    if missing:
+        raise MeasureError(f"no f0 at codes {missing[:8]} ({len(missing)} runs missing)")
+    return [(codes[k], found[k]) for k in range(len(codes))]
+
+
+def merge_sweeps(chunks, reference, tolerance=1e-9):
+    """{code: f0} from chunks of [(code, f0)], each opened and closed by the reference code.
+    The reference must read the same in every run, to within tolerance, since all chunks are
+    one circuit and one mismatch sample; every other code must come exactly once."""
+    if not chunks:
+        raise MeasureError("no chunks")
+    f_ref = None
+    out = {}
+    for part in chunks:
+        if len(part) < 2 or part[0][0] != reference or part[-1][0] != reference:
+            raise MeasureError(f"a chunk is not opened and closed by code {reference}")
+        for _, f in (part[0], part[-1]):
+            if f_ref is None:
+                f_ref = f
+            if not abs(f / f_ref - 1.0) <= tolerance:
+                raise MeasureError(f"code {reference} reads {f} and {f_ref} in one sample")
+        for code, f in part[1:-1]:
+            if code in out or code == reference:
+                raise MeasureError(f"code {code} swept twice")
+            out[code] = f
+    out[reference] = f_ref
+    return out
+
+
+def adjacent_steps(f_by_code):
+    """{c: 100 (f(c)/f(c+1) - 1)} for the 255 steps of the 8-bit code; positive when the
+    frequency falls as the code rises. All 256 codes, and no other, must be present."""
+    if sorted(f_by_code) != list(range(256)):
+        missing = sorted(set(range(256)) - set(f_by_code))
+        raise MeasureError(f"codes 0..255 expected; missing {missing[:8]}, "
+                           f"{len(f_by_code)} given")
+    for c, f in f_by_code.items():
+        if not (math.isfinite(f) and f > 0):
+            raise MeasureError(f"bad frequency at code {c}: {f}")
+    return {c: 100.0 * (f_by_code[c] / f_by_code[c + 1] - 1.0) for c in range(255)}
+
+
+def worst_steps(steps, n):
+    """[(c, step)] for the n largest steps by magnitude, largest first, a tie to the lower
+    code."""
+    if not 1 <= n <= len(steps):
+        raise MeasureError(f"{n} of {len(steps)} steps asked for")
+    for c, s in steps.items():
+        if not math.isfinite(s):
+            raise MeasureError(f"step at code {c} not finite")
+    return sorted(steps.items(), key=lambda cs: (-abs(cs[1]), cs[0]))[:n]
+
+
+def steps_to_confirm(steps, n):
+    """The n largest adjacent steps that are not carries, as worst_steps gives them."""
+    carries = {a for a, _ in CARRIES}
+    return worst_steps({c: s for c, s in steps.items() if c not in carries}, n)
 
 
 # ---- code step (bench codestep) -------------------------------------------------------

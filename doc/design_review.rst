@@ -1,10 +1,11 @@
 Design review
 =============
 
-The design review of wien found faults in four rounds: F1-F12 in the plan, S1-S3 in a
-second reading of the plan, R1-R5 in the first whole circuit, and L1-L5 in the calibration
+The design review of wien found faults in six rounds: F1-F12 in the plan, S1-S3 in a
+second reading of the plan, R1-R5 in the first whole circuit, L1-L5 in the calibration
 logic once it counted through a free-running Gray-coded counter and qualified every
-reference period (worked in Icarus on the model, outside the project's benches). Each row gives the
+reference period (worked in Icarus on the model, outside the project's benches), R6-R11 in
+the drawn core, and B1-B5 in the planned work beyond the specification. Each row gives the
 failing case as the review worked it, its severity, the fix or the reason for none, and the
 bench, row or test that covers it now. Severity is high where the case breaks a binding row
 of the specification, medium where it eats the margin of one, and low where it costs a
@@ -207,3 +208,82 @@ reason.
        fail is set from about -1.6 %, on the safe side.
      - Row logic_bench, cases edge_fail (1.0202 MHz at code 255, fail set; it fails with
        TOL = 10) and edge_pass (1.0170 MHz, fail low).
+   * - R6
+     - The carries of the first drawn arms (0.704 0.703 0.694 0.672 0.687 0.662 0.680
+       0.658 %) could not be tuned into 0.697-0.700 %, because a 5 nm step of one MIM moved
+       a carry by up to 0.03 points: the row pitch and the X strap followed the MIM sizes.
+     - high
+     - The arms are drawn on a fixed grid: the row places, the X sheets, the plate islands
+       and the TopMetal1 straps are constants of layout/core.py, so a MIM's size moves its
+       own capacitance alone. Tuned on measured carries in four recorded attempts; the new
+       arms' range efficiency is lower, so meeting trim_top and trim_bottom leaves the
+       largest carry at 0.7201 % (pending, attempts notes for trim_step).
+     - Rows trim_top, trim_bottom and trim_step (bench trim at tt, extracted core, with every
+       adjacent step screened by an AC sweep of all 256 codes).
+   * - R7
+     - The pending list said that the kit's DRC deck run by signoff reports no wide-metal
+       rule, but its log shows M1.e, M1.f, M2.e-M5.e, M2.f-M5.f and TM2.bR executed.
+     - low
+     - The false 'tool:' row is gone; layout/margins.py stays as the specification's own
+       measurement of the two rules.
+     - Row drc of signoff/core.toml (its log build/signoff/core/drc/back.log); make margins.
+   * - R8
+     - Floating Metal5 plates of interleaved bits face each other, so a bit's weight depends
+       on its neighbours (a b7 x b6 term near 1.6 % of f), and the trim bench sees only the
+       lowest carry of each order.
+     - high
+     - Every MIM's Metal5 plate is X, one sheet a side, so no floating Metal5 plate faces
+       another; the switched nodes are top plates on TopMetal1, rows 8 um or more apart.
+       The trim bench sweeps all 256 codes in AC and confirms the four largest other steps
+       in transient.
+     - Bench trim (ac_step_pct and the confirmed steps in step_pct); make armsmatch.
+   * - R9
+     - The switches' junctions do not scale with the bit's weight, so bit 0 is heavy against
+       bit 7; a unit switch per unit would cost about 1000 PSP devices.
+     - medium
+     - Per-bit switches beside their bits (one per half from bit 2 up) with per-bit fine
+       trims: a MIM's aspect and bit 0's shunt-arm gate width (1.75 um).
+     - Row trim_step; the 256-code sweep.
+   * - R10
+     - Fixed parts built from units put about 44 fF on node a and 290 more MIMs, taking CI
+       from 26 to 33-37 min.
+     - medium
+     - The fixed parts are one large MIM a half (two an arm), placed on the array's diagonal
+       like the bits, their Metal5 on X; 70 MIMs in all, 40 of them dummies.
+     - The CI wall time that .ci/run prints; row trim_top.
+   * - R11
+     - An off series bit leaves charge on X, so balanced arms are not identical arms; more
+       fixed capacitance in the shunt arm lowers the loop gain.
+     - medium
+     - The split of the fixed parts was set from extracted AC sweeps and transients with the
+       loop gain watched: 9.82/4.895 um. At 8.2/8.4 um the loop gain at fast_hot fell to
+       1.06.
+     - Rows loop_gain and loop_gain_mc (fast_hot), trim_step.
+   * - B1
+     - A warm start from a kept code lands 27-40 % off with done high.
+     - high
+     - None yet: the landed-code register and the warm start belong to the background
+       retrim, which is not built.
+     - Not covered; the retrim is later work of the specification.
+   * - B2
+     - A buffer on vcm cannot replace its decoupling (28 kohm against 1.7 kohm).
+     - low
+     - Dropped from the plan.
+     - None needed.
+   * - B3
+     - MOS decoupling under the MIMs leaks into the divider and moves vcm by 7 % at fast_hot.
+     - medium
+     - None yet: the drawn wien_cm is not built; the plan takes PMOS capacitors and an own
+       row on vcm's ratio.
+     - Not covered; wien_cm is still on the schematic with MIM decoupling.
+   * - B4
+     - A 2:3 split by area of bias-dependent capacitors leaves vcm 41-48 mV off at EN's edge.
+     - medium
+     - None yet, for the same reason as B3.
+     - Not covered.
+   * - B5
+     - The planned runs of the retrim would take CI near 32 minutes; a 10 C/s ramp tests
+       nothing in CI.
+     - low
+     - None yet: the retrim is not built.
+     - Not covered.

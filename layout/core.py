@@ -28,7 +28,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "metal5.pin": (67, 2),
     "metal1.pin": (8, 2), "metal2.pin": (10, 2), "metal3.pin": (30, 2), "metal4.pin": (50, 2),
     "topmetal1.pin": (126, 2),
 }
@@ -337,59 +337,73 @@ def draw_res(layout):
 
 
 # TRIM ARMS
-# The series arm (p1, A) lies left of a column of switch slices and the shunt arm (p2, VSS)
-# right of it, mirrored, one row a bit. The two MIMs of a bit share one Metal5 plate that
-# abuts its own slice, so a plate net is that plate and a few um of strap.
-MIM_SPACE = 0.6        # the two MIMs of a bit, on one Metal5 plate
-MIM_MARGIN = 0.6       # Metal5 around a MIM (Mim.c), as the PCell draws it
-PLATE_GAP = 3.0        # least space between two rows' plates
-PLATE_SIDEWALL = 0.053  # fF um/um, Magic's Metal5 sidewall rule
-PLATE_COUPLING = 0.15   # fF at most between two bits' plates, so long rows lie farther apart
+# A column of switch slices with the series and shunt MIMs on either side, one slice a half
+# bit. The upper rows put the series arm on the left, the lower rows on the right, so each
+# bit's two halves of an arm lie on a diagonal about the array's centre. Every MIM's Metal5
+# plate is X, one sheet a side whose size never follows the MIMs; a MIM's top plate reaches
+# its switch by a TopMetal1 strap of fixed length. Pitches and straps are constants, so a
+# MIM's size moves its own capacitance alone.
+MIM_MARGIN = 0.6       # Metal5 around a MIM (Mim.c)
+CELL_W = 12.2          # one X sheet, sized for an 11 um MIM
+SHEET_GAP = 1.45       # slice column to an X sheet, room for the plate islands
+ISLAND_X = 0.45        # TopVia1 of a plate island, outside the column
+ROW_GAP = 2.5          # between two rows' top plates
 SLICE_GAP = 0.6
 SLICE_DEPTH = 2.2      # below the strap line
-COLUMN_GAP = 0.3       # plate to the column
+SLICE_DEPTH_CROSSED = 3.5
+SLICE_TOP = 3.9        # above the strap line, room for a 2 um switch
 TM1_WIDTH = 1.64
+TV1 = 0.42
+FIXED_STRAP = 1.7      # the fixed rows' two straps, above and below the row's centre
+RING_GAP = 1.0         # X sheet to the dummy ring's Metal5
+DUMMY_W = 2.0
+
+# largest MIM side that each row takes, so the rows' places never follow the sizes
+ROOM = {"fixed": 11.0, 7: 10.6, 6: 7.6, 5: 5.6, 4: 4.0, 3: 3.0, 2: 2.4, 1: 2.4, 0: 2.4}
 
 # slice columns from its left edge: device origins, taps, the cb riser and the wells. The
 # inverter's NMOS and its tie sit mid-column, in a notch between the wells, so that only the
 # switches and their own plate nets lie between a plate and the column's middle.
-SLICE_X = {"n1": 0.0, "p1": 2.5, "ni": 4.6, "pi": 6.7, "p2": 8.6, "n2": 10.65}
+SLICE_X = {"nl": 0.0, "pl": 2.5, "ni": 4.6, "pi": 6.7, "pr": 8.6, "nr": 10.65}
 SLICE_RIGHT = 11.52
 CB_X = 7.9
 PTAP_X, NTAP_X = 4.6, 6.7
 NWELL_X = [(2.1, 3.71), (6.3, 9.81)]
-# tracks below the strap line: cb, the taps' tops, A and VCM
+# tracks below the strap line: cb, the taps' tops, A and VCM; a crossed slice takes its
+# outer nets to the far side's riser under the taps
 T_CB, T_TAP, T_SWITCH = -0.65, -1.3, -1.95
+T_CROSS = (-2.55, -3.15)
 A_X, VCM_X = 3.16, 8.75                   # Metal4, over the PMOS switches' terminals
 VSS_X, VDD_X = 5.1, 7.2                   # Metal3, over the taps
-# Metal3 up to the ports, 0.45 um apart with no landing pads; the upper bits' short lines
-# pass nearest A
+# Metal3 from the ports, 0.45 um apart with no landing pads
 CODE_X = [8.2, 7.75, 6.52, 6.07, 5.62, 4.58, 4.13, 3.68]
 
 
-def slice_devices(i):
+def slice_devices(i, crossed):
+    # crossed: the left switches serve the shunt arm and the right ones the series arm
+    left, right = ((2, "VCM"), (1, "A")) if crossed else ((1, "A"), (2, "VCM"))
     return {
         "ni": ("nmos", 0.3, "VSS", "cb"),
-        "n1": ("nmos", gen_arms.wn(i, 1), "A", "p1"),
-        "p1": ("pmos", gen_arms.wp(i, 1), "p1", "A"),
+        "nl": ("nmos", gen_arms.wn(i, left[0]), left[1], "plate_l"),
+        "pl": ("pmos", gen_arms.wp(i, left[0]), "plate_l", left[1]),
         "pi": ("pmos", 0.6, "VDD", "cb"),
-        "p2": ("pmos", gen_arms.wp(i, 2), "VCM", "p2"),
-        "n2": ("nmos", gen_arms.wn(i, 2), "p2", "VCM"),
+        "pr": ("pmos", gen_arms.wp(i, right[0]), right[1], "plate_r"),
+        "nr": ("nmos", gen_arms.wn(i, right[0]), "plate_r", right[1]),
     }
 
 
 def slice_height(i):
     # strap line to the top of the cb gate heads
-    return max(max(w, 0.3) for _, w, _, _ in slice_devices(i).values()) + 1.85
+    return max(max(w, 0.3) for _, w, _, _ in slice_devices(i, False).values()) + 1.85
 
 
-def draw_slice(cell, i, y, top_edge):
-    # y is the strap line, where the p1 and p2 bridges run under the devices
+def draw_slice(cell, i, y, crossed):
+    # y is the strap line, where the plate bridges run under the devices
     base = y + 0.25
     ends = {}
     gates = {}
     top = 0.0
-    for key, (kind, width, left, right) in slice_devices(i).items():
+    for key, (kind, width, left, right) in slice_devices(i, crossed).items():
         x = SLICE_X[key]
         device = pcell(cell, kind, x, base, w=fmt(width), l="0.13u", ng=1)
         metal = sorted((s.dbbox() for s in device.each_shape(layer(cell.layout(), "metal1"))),
@@ -401,8 +415,12 @@ def draw_slice(cell, i, y, top_edge):
         top = max(top, device.dbbox_per_layer(layer(cell.layout(), "activ")).top)
     code_y = base + top + 0.45
     cb_y = code_y + 0.55
-    track = {"p1": y, "p2": y, "cb": y + T_CB, "VSS": y + T_TAP, "VDD": y + T_TAP,
-             "A": y + T_SWITCH, "VCM": y + T_SWITCH}
+    track = {"plate_l": y, "plate_r": y, "cb": y + T_CB, "VSS": y + T_TAP, "VDD": y + T_TAP}
+    riser = {"A": A_X, "VCM": VCM_X}
+    if crossed:
+        track.update({"VCM": y + T_CROSS[0], "A": y + T_CROSS[1]})
+    else:
+        track.update({"VCM": y + T_SWITCH, "A": y + T_SWITCH})
 
     # terminals down to their tracks or taps
     for net, points in ends.items():
@@ -411,15 +429,16 @@ def draw_slice(cell, i, y, top_edge):
             if net in ("cb", "A", "VCM"):
                 via(cell, x, track[net])
     stacks = {}
-    for net, pick in (("p1", min), ("p2", max)):
+    plates = {}
+    for net, pick in (("plate_l", min), ("plate_r", max)):
         xs = [x for x, _ in ends[net]]
         rect(cell, "metal1", min(xs) - 0.08, y - 0.13, max(xs) + 0.08, y + 0.13)
-        stacks[net] = (pick(xs), y)
+        plates[net] = pick(xs)
         via(cell, pick(xs), y, 1, 5)
-    for net, x in (("A", A_X), ("VCM", VCM_X)):
-        bus(cell, [x for x, _ in ends[net]], track[net])
-        via(cell, x, track[net], 2, 4)
-        stacks[net] = (x, track[net])
+    for net in ("A", "VCM"):
+        bus(cell, [x for x, _ in ends[net]] + [riser[net]], track[net])
+        via(cell, riser[net], track[net], 2, 4)
+        stacks[net] = (riser[net], track[net])
 
     # taps under the inverter's devices; the wells join above the NMOS
     for kind, x, net in (("ptap1", PTAP_X, "VSS"), ("ntap1", NTAP_X, "VDD")):
@@ -430,131 +449,162 @@ def draw_slice(cell, i, y, top_edge):
 
     # gates: CODE on Metal2, cb on Metal1 and down to the inverter's drains
     for key, (x, y_top) in gates.items():
-        head = cb_y if key in ("p1", "p2") else code_y
+        head = cb_y if key in ("pl", "pr") else code_y
         rect(cell, "poly", x - 0.065, y_top - 0.01, x + 0.065, head)
         rect(cell, "poly", x - 0.15, head - 0.15, x + 0.15, head + 0.15)
         rect(cell, "cont", x - 0.08, head - 0.08, x + 0.08, head + 0.08)
         rect(cell, "metal1", x - 0.13, head - 0.13, x + 0.13, head + 0.13)
         if head == code_y:
             via(cell, x, code_y)
-    code = [x for key, (x, _) in gates.items() if key not in ("p1", "p2")]
+    code = [x for key, (x, _) in gates.items() if key not in ("pl", "pr")]
     bus(cell, code + [CODE_X[i]], code_y)
     rect(cell, "via2", CODE_X[i] - 0.095, code_y - 0.095, CODE_X[i] + 0.095, code_y + 0.095)
-    rect(cell, "metal1", gates["p1"][0] - 0.13, cb_y - 0.13, gates["p2"][0] + 0.13, cb_y + 0.13)
+    rect(cell, "metal1", gates["pl"][0] - 0.13, cb_y - 0.13, gates["pr"][0] + 0.13, cb_y + 0.13)
     strip(cell, CB_X, track["cb"], cb_y)
     via(cell, CB_X, track["cb"])
     bus(cell, [CB_X] + [x for x, _ in ends["cb"]], track["cb"])
-    rect(cell, "metal3", CODE_X[i] - 0.1, code_y - 0.15, CODE_X[i] + 0.1, top_edge)
-    label(cell, "metal3", "CODE%d" % i, CODE_X[i], top_edge - 0.2)
-    return stacks
+    return stacks, plates, code_y
 
 
-def mim_row(cell, count, w, l, edge, side, y):
-    # count MIMs from the plate's edge at the column outwards, their top plates joined
-    spans = []
-    x = edge + side * MIM_MARGIN
-    for _ in range(count):
-        x0 = snap(x if side > 0 else x - w)
-        device = pcell(cell, "cmim", x0, snap(y - l / 2), w=fmt(w), l=fmt(l))
-        spans.append((x0, x0 + w))
-        x += side * (w + MIM_SPACE)
-    plate = device.dbbox_per_layer(layer(cell.layout(), "topmetal1"))
-    left, right = min(a for a, _ in spans), max(b for _, b in spans)
-    if plate.height() < TM1_WIDTH:
-        rect(cell, "topmetal1", left + plate.left, y - TM1_WIDTH / 2, right - w + plate.right,
-             y + TM1_WIDTH / 2)
-    elif count > 1:
-        bottom = snap(y - l / 2)
-        rect(cell, "topmetal1", left + plate.left, bottom + plate.bottom, right - w + plate.right,
-             bottom + plate.top)
-    return spans
+def cmim(cell, x0, y0, w, l):
+    pcell(cell, "cmim", snap(x0), snap(y0), w=fmt(w), l=fmt(l))
 
 
-def plate_width(count, w):
-    return count * (w + MIM_SPACE) - MIM_SPACE + 2 * MIM_MARGIN
+def topvia(cell, x, y):
+    h = TV1 / 2
+    rect(cell, "topvia1", x - h, y - h, x + h, y + h)
+    rect(cell, "metal5", x - h - 0.1, y - h - 0.1, x + h + 0.1, y + h + 0.1)
 
 
-def strap_clear(rows, edge, side, width):
-    # MIM.e: the strap's outer edge lies over a MIM of every row or 0.6 um clear of it
-    outer = edge + side * width
-    for row in rows:
-        inside = any(a + 0.05 <= outer <= b - 0.05 for a, b in row)
-        near = any(min(abs(outer - a), abs(outer - b)) < 0.6 for a, b in row)
-        if near and not inside:
-            return False
-    return True
+def row_places():
+    # the rows' centres: bit 0 just above the array's centre, bit 1 below it, then bits 2 to 7
+    # and the fixed parts outwards, each lower row the mirror of its upper one
+    def keep(row):
+        return max(ROOM[row], TM1_WIDTH) / 2 + 0.05
+
+    slices = max(SLICE_DEPTH, SLICE_DEPTH_CROSSED) + SLICE_GAP + SLICE_TOP
+    order = [0] + list(range(2, 8)) + ["fixed"]
+    d = {0: max(keep(0) + keep(1) + ROW_GAP, slices) / 2}
+    for inner, outer in zip(order, order[1:]):
+        gap = keep(inner) + keep(outer) + ROW_GAP
+        if outer != "fixed":
+            gap = max(gap, slices)
+        d[outer] = round(d[inner] + gap, 2)
+    return d
 
 
 def draw_arms(layout):
     cell = layout.create_cell("wien_arms")
-    left_edge = SLICE_X["n1"] - COLUMN_GAP
-    right_edge = SLICE_RIGHT + COLUMN_GAP
-    shunt = gen_arms.C2_FIXED_VSS
-    # the fixed parts at the bottom, beside bit 0's small plates, bit 7 at the top
-    rows = [("fixed",) + gen_arms.C1_FIXED] + [(i,) + gen_arms.BITS[i] for i in range(8)]
+    d = row_places()
+    left_in, right_in = -SHEET_GAP, SLICE_RIGHT + SHEET_GAP
+    sides = {-1: (left_in - CELL_W, left_in), 1: (right_in, right_in + CELL_W)}
 
-    # row centres; a row is as tall as its plate or its slice
-    ys = [0.0]
-    for (i, n, w, l), (_, n_next, w_next, l_next) in zip(rows, rows[1:]):
-        facing = min(plate_width(n, w), plate_width(n_next, w_next))
-        gap = max(PLATE_GAP, PLATE_SIDEWALL * facing / PLATE_COUPLING)
-        if i == "fixed":
-            half = max(l, shunt[2]) / 2 + MIM_MARGIN
-            above = max(half + gap, 1.8 + SLICE_GAP)
-        else:
-            above = max(l / 2 + MIM_MARGIN + gap, slice_height(i) + SLICE_GAP)
-        below = max(l_next / 2 + MIM_MARGIN, SLICE_DEPTH)
-        ys.append(round(ys[-1] + above + below, 2))
-    y_fixed = ys[0]
-    top = ys[-1] + slice_height(7) + 0.5
+    # (bit or "fixed", half, y, crossed); bits 0 and 1 are the centre's two rows
+    rows = [(0, 0, d[0], False), (1, 0, -d[0], True)]
+    for i in range(2, 8):
+        rows += [(i, 0, d[i], False), (i, 1, -d[i], True)]
+    rows += [("fixed", 0, d["fixed"], False), ("fixed", 1, -d["fixed"], True)]
+    sheet_top = d["fixed"] + ROOM["fixed"] / 2 + MIM_MARGIN
 
-    # slices and plates
-    spans = {-1: [], 1: []}
+    # X: a Metal5 sheet a side, bridged across the column at both fixed rows
+    for x0, x1 in sides.values():
+        rect(cell, "metal5", x0, -sheet_top, x1, sheet_top)
+    for y in (d["fixed"], -d["fixed"]):
+        rect(cell, "metal5", left_in, y - 0.5, right_in, y + 0.5)
+    label(cell, "metal5", "X", left_in - CELL_W / 2, 0.0)
+
+    def place(side, w, l, y):
+        # the MIM against its sheet's inner edge, under a TopMetal1 plate of its own size (the
+        # PCell's covers its vias only); returns its inner edge
+        inner = sides[side][1] - MIM_MARGIN if side < 0 else sides[side][0] + MIM_MARGIN
+        x0 = inner - w if side < 0 else inner
+        cmim(cell, x0, y - l / 2, w, l)
+        # 0.05 um past the MIM, as far as the PCell's own plate reaches
+        cw, cl = max(w + 0.1, TM1_WIDTH), max(l + 0.1, TM1_WIDTH)
+        x_mid = x0 + w / 2
+        rect(cell, "topmetal1", snap(x_mid - cw / 2), snap(y - cl / 2), snap(x_mid + cw / 2),
+             snap(y + cl / 2))
+        return inner
+
+    def strap(side, inner, y, x_end):
+        rect(cell, "topmetal1", inner + side * 0.5, y - TM1_WIDTH / 2, x_end,
+             y + TM1_WIDTH / 2)
+
     stacks = {}
-    for (i, n, w, l), y in zip(rows, ys):
-        if i == "fixed":
-            spans[-1].append(mim_row(cell, n, w, l, left_edge, -1, y))
-            spans[1].append(mim_row(cell, shunt[0], shunt[1], shunt[2], right_edge, 1, y))
+    code_ends = {}
+    for bit, half, y, crossed in rows:
+        assert bit == "fixed" or slice_height(bit) <= SLICE_TOP, "a switch outgrows its row"
+        if bit == "fixed":
+            # series to A, shunt to VSS, each on its own island in the column
+            series = 1 if crossed else -1
+            for side, (w, l), net, x_net, y_strap in (
+                    (series, gen_arms.C1_FIXED, "A", A_X, y + FIXED_STRAP),
+                    (-series, gen_arms.C2_FIXED, "VSS", VSS_X, y - FIXED_STRAP)):
+                assert max(w, l) <= ROOM["fixed"], "a fixed MIM outgrows its row"
+                inner = place(side, w, l, y)
+                strap(side, inner, y_strap, x_net - side * (TV1 / 2 + 0.42))
+                topvia(cell, x_net, y_strap)
+                via(cell, x_net, y_strap, 4 if net == "A" else 3, 5)
+                stacks.setdefault(net, []).append((x_net, y_strap))
             continue
-        for net, point in draw_slice(cell, i, y, top).items():
+        w, l = gen_arms.BITS[bit]
+        assert max(w, l) <= ROOM[bit], f"bit {bit}'s MIM outgrows its row"
+        nets, plates, code_y = draw_slice(cell, bit, y, crossed)
+        for net, point in nets.items():
             stacks.setdefault(net, []).append(point)
-        for side, net in ((-1, "p1"), (1, "p2")):
-            edge = left_edge if side < 0 else right_edge
-            spans[side].append(mim_row(cell, n, w, l, edge, side, y))
-            rect(cell, "metal5", edge + side * 0.3, y - 0.15, stacks[net][-1][0], y + 0.15)
+        code_ends.setdefault(bit, []).append(code_y)
+        for side, net in ((-1, "plate_l"), (1, "plate_r")):
+            inner = place(side, w, l, y)
+            x_via = (0.0 - ISLAND_X) if side < 0 else SLICE_RIGHT + ISLAND_X
+            topvia(cell, x_via, y)
+            rect(cell, "metal5", min(x_via, plates[net]) - 0.15, y - TV1 / 2 - 0.1,
+                 max(x_via, plates[net]) + 0.15, y + TV1 / 2 + 0.1)
+            strap(side, inner, y, x_via - side * (TV1 / 2 + 0.42))
 
-    # fixed parts: A to the series plate, VSS to the shunt plate, on Metal5 across the column
-    a_x, vss_x = stacks["A"][0][0], stacks["VSS"][0][0]
-    via(cell, a_x, y_fixed + 1.5, 4, 5)
-    rect(cell, "metal5", left_edge - 0.3, y_fixed + 1.35, a_x, y_fixed + 1.65)
-    via(cell, vss_x, y_fixed - 1.5, 3, 5)
-    rect(cell, "metal5", vss_x, y_fixed - 1.65, right_edge + 0.3, y_fixed - 1.35)
-    stacks["A"].append((a_x, y_fixed + 1.5))
-    stacks["VSS"].append((vss_x, y_fixed - 1.5))
-
-    # A and VCM up the column on Metal4, the supplies on Metal3
+    # A and VCM along the column on Metal4, the supplies and the code on Metal3
+    top = max(y for _, _, y, _ in rows)
     for net, level in (("A", 4), ("VCM", 4), ("VSS", 3), ("VDD", 3)):
         x = stacks[net][0][0]
         ends = [y for _, y in stacks[net]]
         rect(cell, "metal%d" % level, x - 0.13, min(ends) - 0.15, x + 0.13, max(ends) + 0.15)
         label(cell, "metal%d" % level, net, x, max(ends))
-    # The wells run on 2 um past the lowest ntap, so that the buried layer which the deck
-    # derives from a wide well does not end across that tap's own (NBL.a).
+    for bit, ends in code_ends.items():
+        rect(cell, "metal3", CODE_X[bit] - 0.1, min(ends) - 0.15, CODE_X[bit] + 0.1, top)
+        label(cell, "metal3", "CODE%d" % bit, CODE_X[bit], top - 0.2)
+    # The wells run on 2 um past the outer ntaps, so that the buried layer which the deck
+    # derives from a wide well does not end across a tap's own (NBL.a).
+    low, high = -d[7] - SLICE_DEPTH_CROSSED - 2.0, d[7] + SLICE_TOP + 0.5
     for x0, x1 in NWELL_X:
-        rect(cell, "nwell", x0, ys[1] - SLICE_DEPTH - 2.0, x1, top)
+        rect(cell, "nwell", x0, low, x1, high)
 
-    # X: a TopMetal1 strap up each side over the inner MIMs, one bar across the column
-    straps = {}
-    for side in (-1, 1):
-        edge = (left_edge if side < 0 else right_edge) + side * MIM_MARGIN
-        width = next(w for w in (round(TM1_WIDTH + 0.01 * k, 2) for k in range(2000))
-                     if strap_clear(spans[side], edge, side, w))
-        straps[side] = edge + side * width
-        rect(cell, "topmetal1", edge - side * 0.03, y_fixed - TM1_WIDTH / 2, straps[side],
-             ys[-1] + TM1_WIDTH / 2)
-    rect(cell, "topmetal1", straps[-1], y_fixed - 1.2, straps[1], y_fixed + 1.2)
-    label(cell, "topmetal1", "X", (left_edge + right_edge) / 2, y_fixed)
+    draw_ring(cell, d, sides, sheet_top)
     return cell
+
+
+def draw_ring(cell, d, sides, sheet_top):
+    # DUMMY RING on VSS: a Metal5 frame with one MIM a row on either side and three along
+    # the top and the bottom, their top plates joined by a TopMetal1 frame
+    ring_w = DUMMY_W + 2 * MIM_MARGIN
+    x_out = {-1: sides[-1][0] - RING_GAP - ring_w / 2, 1: sides[1][1] + RING_GAP + ring_w / 2}
+    y_out = sheet_top + RING_GAP + ring_w / 2
+    for side, x in x_out.items():
+        rect(cell, "metal5", x - ring_w / 2, -y_out - ring_w / 2, x + ring_w / 2,
+             y_out + ring_w / 2)
+        rect(cell, "topmetal1", x - TM1_WIDTH / 2, -y_out - TM1_WIDTH / 2, x + TM1_WIDTH / 2,
+             y_out + TM1_WIDTH / 2)
+        for row, y in d.items():
+            for yy in (y, -y):
+                cmim(cell, x - DUMMY_W / 2, yy - ROOM[row] / 2, DUMMY_W, ROOM[row])
+    spans = [sides[-1], (sides[-1][1], sides[1][0]), sides[1]]
+    for y in (y_out, -y_out):
+        rect(cell, "metal5", x_out[-1], y - ring_w / 2, x_out[1], y + ring_w / 2)
+        rect(cell, "topmetal1", x_out[-1], y - TM1_WIDTH / 2, x_out[1], y + TM1_WIDTH / 2)
+        for x0, x1 in spans:
+            cmim(cell, x0 + MIM_MARGIN, y - DUMMY_W / 2, x1 - x0 - 2 * MIM_MARGIN, DUMMY_W)
+        for x in x_out.values():
+            topvia(cell, x, y)
+        via(cell, VSS_X, y, 3, 5)
+    rect(cell, "metal3", VSS_X - 0.13, -y_out, VSS_X + 0.13, y_out)
 
 
 def write(draw, path):

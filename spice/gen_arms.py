@@ -1,35 +1,49 @@
 import pathlib
 
-# Each bit is sized from the extracted core's frequency at codes 0, 2^i - 1 and 2^i, so an off
-# bit's capacitor in series with its floating plate's parasitic counts. A MIM's aspect trims
-# its bit finer than the 5 nm grid of its sides.
+# Every MIM's Metal5 plate (cap_cmim's MINUS) lies on X, so node A and the switched nodes see
+# top plates and junctions only. Bits 2 to 7 are two halves an arm, each with its own switch,
+# drawn on a diagonal about the array's centre; bits 0 and 1 are one MIM an arm. A MIM's
+# aspect trims its bit finer than the 5 nm grid of its sides.
 
-# FIXED PARTS: (instances, w, l) in um
-C1_FIXED = (2, 10.010, 10.010)     # series arm, X to A
-C2_FIXED_VSS = (2, 6.930, 6.930)   # shunt arm, X to VSS
+# FIXED PARTS, one MIM a half: (w, l) in um
+C1_FIXED = (9.820, 9.820)     # series arm, A to X
+C2_FIXED = (4.895, 4.895)       # shunt arm, VSS to X
 
-# BITS: (instances, w, l) in um
+# BITS, one MIM a half: (w, l) in um
 BITS = {
-    0: (1, 1.165, 1.165),
-    1: (1, 1.655, 1.660),
-    2: (2, 1.675, 1.675),
-    3: (2, 2.335, 2.490),
-    4: (2, 3.380, 3.535),
-    5: (2, 4.830, 5.020),
-    6: (2, 7.015, 7.015),
-    7: (2, 9.875, 10.075),
+    0: (1.140, 1.145),
+    1: (1.635, 1.635),
+    2: (1.850, 1.435),
+    3: (2.250, 2.500),
+    4: (3.255, 3.560),
+    5: (4.600, 5.155),
+    6: (6.880, 7.010),
+    7: (9.780, 10.055),
 }
 
 # Bit 0's shunt-arm gate is wider than it needs to be. Its junctions on VCM lighten bit 0
-# enough, with the smallest legal MIM, to fit under the 0.7 % step.
-BIT0_SHUNT_SWITCH_W = 1.00
+# below what the smallest legal MIM gives.
+BIT0_SHUNT_SWITCH_W = 1.75
+
+
+def halves(i):
+    return 1 if i < 2 else 2
+
+
+def slices():
+    # (bit, half) in the order of the netlist
+    return [(i, h) for i in range(8) for h in range(halves(i))]
+
+
+def suffix(i, h):
+    return "" if halves(i) == 1 else "ab"[h]
 
 
 def wp(i, arm=1):
-    # Ron w Cbit <= 0.05 at slow_cold, where the PMOS alone conducts at vcm
+    # Ron w C <= 0.05 at slow_cold for each half, where the PMOS alone conducts at vcm
     if i == 0 and arm == 2:
         return BIT0_SHUNT_SWITCH_W
-    return max(0.15, round(2.0 * 2 ** (i - 7), 3))
+    return max(0.15, round(2.0 * 2 ** (i - 7) / halves(i), 3))
 
 
 def wn(i, arm=1):
@@ -45,34 +59,28 @@ def mos(name, d, g, s, b, typ, w, l=0.13):
             f"as={a:.3g}p ad={a:.3g}p ps={p:.3g}u pd={p:.3g}u")
 
 
-def arm(tag, switch_to, fixed, fixed_to, out):
-    n, w, l = fixed
-    for k in range(n):
-        out.append(f"XC{tag}F{k} X {fixed_to} cap_cmim w={w:g}u l={l:g}u")
-    for i in range(8):
-        n, w, l = BITS[i]
-        p = f"p{tag}_{i}"
-        for k in range(n):
-            out.append(f"XC{tag}B{i}_{k} X {p} cap_cmim w={w:g}u l={l:g}u")
-        arm_no = int(tag)
-        out.append(mos(f"XT{tag}N{i}", p, f"CODE{i}", switch_to, "VSS", "sg13_lv_nmos",
-                       wn(i, arm_no)))
-        out.append(mos(f"XT{tag}P{i}", p, f"cb{i}", switch_to, "VDD", "sg13_lv_pmos",
-                       wp(i, arm_no)))
+def mim(name, top, w, l):
+    return f"{name} {top} X cap_cmim w={w:g}u l={l:g}u"
 
 
 def netlist():
     o = [".subckt wien_arms VDD VSS VCM CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 A X"]
-    o.append("* PER-BIT INVERTERS")
-    for i in range(8):
-        o.append(mos(f"XIN{i}", f"cb{i}", f"CODE{i}", "VSS", "VSS", "sg13_lv_nmos", 0.3))
-        o.append(mos(f"XIP{i}", f"cb{i}", f"CODE{i}", "VDD", "VDD", "sg13_lv_pmos", 0.6))
-    o.append("* SERIES ARM, X TO A")
-    arm("1", "A", C1_FIXED, "A", o)
-    o.append("* SHUNT ARM, X TO VCM")
-    o.append("* switched bits to VCM, fixed part to VSS: VCM's residual motion and X's")
-    o.append("* capacitance to VSS then pull the range in opposite directions")
-    arm("2", "VCM", C2_FIXED_VSS, "VSS", o)
+    o.append("* FIXED PARTS")
+    for h in range(2):
+        o.append(mim(f"XC1F{h}", "A", *C1_FIXED))
+    for h in range(2):
+        o.append(mim(f"XC2F{h}", "VSS", *C2_FIXED))
+    for i, h in slices():
+        s = f"{i}{suffix(i, h)}"
+        cb = f"cb{s}"
+        o.append(f"* BIT {i}" + (f", HALF {'AB'[h]}" if halves(i) > 1 else ""))
+        o.append(mos(f"XIN{s}", cb, f"CODE{i}", "VSS", "VSS", "sg13_lv_nmos", 0.3))
+        o.append(mos(f"XIP{s}", cb, f"CODE{i}", "VDD", "VDD", "sg13_lv_pmos", 0.6))
+        for arm, to in ((1, "A"), (2, "VCM")):
+            p = f"p{arm}_{s}"
+            o.append(mim(f"XC{arm}B{s}", p, *BITS[i]))
+            o.append(mos(f"XT{arm}N{s}", p, f"CODE{i}", to, "VSS", "sg13_lv_nmos", wn(i, arm)))
+            o.append(mos(f"XT{arm}P{s}", p, cb, to, "VDD", "sg13_lv_pmos", wp(i, arm)))
     o.append(".ends wien_arms")
     return o
 

@@ -80,7 +80,7 @@ Icarus Verilog, Python 3, GNU make, Yosys and OpenROAD with OpenROAD-flow-script
 | layout/ | core.py draws the core's three cells from the kit's device cells into build/gds; margins.py measures the LU.b distance and the wide-metal spacings on them |
 | rtl/ | wien_cal.sv, the calibration logic (its search-time ledger is in its header) |
 | model/ | wien_osc_model.sv, the real-number model, and its tables at tt, slow_cold and fast_hot (typed out by `make tables`) |
-| benches/ | ngspice decks and the command benches' scripts: calib.py, tran.py and measure.py (the whole oscillator's transients and their measurements), trim.py, startup_post.py, codestep.py, cosim.py; the bench fixture and the benches' constant-gm reference |
+| benches/ | ngspice decks and the command benches' scripts: calib.py, tran.py and measure.py (the whole oscillator's transients and their measurements), trim.py, acsweep.py (the cut loop's zero-phase frequency at all 256 codes), startup_post.py, codestep.py, cosim.py; the bench fixture and the benches' constant-gm reference |
 | tb/ | SystemVerilog testbenches: tb_calib.sv, tb_logic.sv, tb_reset.sv, tb_model.sv, wien_cal_cosim.sv (the logic's wrapper for d_cosim) |
 | flow/ | the calibration logic through the kit's stock OpenROAD flow (config.mk, SDC, run.sh, report.tcl) |
 | signoff/ | wien.toml (the whole IP), core.toml (the drawn core), the locked limits files, unchanged, and pending |
@@ -94,6 +94,7 @@ Icarus Verilog, Python 3, GNU make, Yosys and OpenROAD with OpenROAD-flow-script
 | `make bench B=NAME CORNER=C` | one bench at one corner | printed |
 | `make tables` | calib at the three corners, typed out as model/table_CORNER.txt | model/ |
 | `make mismatch` | the whole calibration under 5 mismatch samples at tt | datasheet |
+| `make armsmatch` | every adjacent trim step by AC under 20 mismatch samples at tt | datasheet |
 | `make drift` | bench clock at -40, 27 and 85 C | datasheet |
 | `make codestep` | code steps at slow_cold and fast_hot | design notes |
 | `make crossings` | the crossed corners and a constant IBIAS | design notes |

@@ -47,6 +47,19 @@ These notes hold the reasons that are too long for a comment beside a device.
   draws only leakage and NBIAS is pulled to VSS. The switches that are off in power-down
   take the length at which they leak least (sg13_lv_nmos at minimum length, 1.9 nA/um at
   fast_hot against 13 nA/um at l=0.5u; sg13_lv_pmos at l=0.5u, 0.33 nA/um against 4.3).
+- wien_arms. Each arm is a binary-weighted set of cap_cmim MIMs, bits 2 to 7 in two
+  halves, each half with its own transmission gate and inverter, so one slice of switches
+  serves one half of both arms. Every MIM's Metal5 plate (cap_cmim's MINUS) is X: node A
+  and the switched plates see top plates and junctions only, and an off plate floats
+  between X and its junctions, so it leaves almost no charge on X. The fixed parts are one
+  large MIM a half, series from A and shunt from VSS. The drawing (layout/core.py) puts the
+  slices in one column with an X sheet of Metal5 on either side. Upper rows carry the
+  series arm on the left and lower rows on the right, so each bit's two halves of an arm lie
+  on a diagonal about the array's centre and the two arms are cross-coupled; bits 0 and 1
+  sit on either side of the centre and the fixed parts in the outer rows. Row places, sheet
+  widths, plate islands and TopMetal1 straps are constants sized for the largest MIM of each
+  row, so a MIM's size moves its own capacitance alone. A ring of dummy MIMs on VSS closes
+  the array.
 - wien_comp. The first stage is an NMOS pair in weak to moderate inversion loaded by PMOS
   diodes and a cross-coupled PMOS pair with alpha = (W/L)5/(W/L)3 = 1.67. In pure weak
   inversion the trip points would be +-n Ut ln(alpha) = +-18 mV; the bench reads 14 mV of
@@ -88,7 +101,8 @@ nets are probed as xNAME.xdut.NET.
 | calib | wien_top at codes 0, 2^i and 255, the logic on the model, wien_top at the code found and two more | f_cal_mhz, f_model_mhz, cal_ms, model_err_pct, idd_ua, duty_pct, amp_mv, code |
 | startup | wien_top at codes 0, 128, 255; startup_post.py finds the first edge after which every period is within 2 % of the settled one and every high phase within 40-60 % | t_us, EN at VDD/2 to that edge |
 | clock | wien_top at the tt calibration code, 12 periods after 26 us | f_mhz, duty_pct, amp_mv, thd_pct (harmonics 2-5 of SINE, in-deck Fourier sum) |
-| trim | wien_top at the carry codes, 0 and 255 | f_top_mhz, f_bottom_mhz, step_pct |
+| trim | the AC sweep below, then wien_top at the carry codes, 0, 255 and both codes of the four largest other AC steps | f_top_mhz, f_bottom_mhz, step_pct (the largest of every step run in transient), ac_step_pct, steps_checked |
+| acsweep (in trim, and make armsmatch) | ota's cut loop at all 256 codes, four ngspice processes; each off plate has 10 Gohm to VCM and the comparator is held disabled (see The trim arms on a fixed grid) | ac_f_top_mhz, ac_f_bottom_mhz, ac_step_pct and ac_step_code (the largest of the 255 steps of the zero-phase frequency) |
 | ota | loop cut at the OTA's INP, X loaded by a copy of the OTA, every ratio against VCM, codes 0 and 255 | gain, loop_gain at the zero-phase frequency |
 | cout | an AC source at SINE into the OTA, R1, RL, the comparator and wires at 1 MHz | cout_ff |
 | vsens | wien_top at the tt calibration code at 0.9, 1.0 and 1.1 vdd, 20 periods after 36 us | df_pct |
@@ -527,14 +541,15 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    the latch. Bench enhold (a stall with SINE above vcm, and a missing IBIAS): ENH falls
    4.13 us after EN at tt, 6.91 us at slow_cold, 2.42 us at fast_hot; 5.8 nA after it at tt.
 7. Latch-up spacing: layout/margins.py reads the worst distance from N+ outside a well to a
-   substrate tie as 9.5 um in the OTA and 10.2 um in the arms (rule LU.b: 20 um). The kit's
-   DRC deck run by signoff reports no wide-metal spacing rule, so margins.py's own wide-metal
-   figures stand for it (pending, reason 'tool:').
-8. The arms are drawn as two columns of MIMs beside one column of switches, with each
-   bit's two MIMs placed about the array's centre, but without a ring of dummy MIMs and not
-   in common centroid across the two arms: a departure from the plan that stands on the
-   pending list. The resistors are common centroid with dummies; the pair and mirror are
-   interdigitated with dummies.
+   substrate tie as 9.5 um in the OTA and 6.3 um in the arms (rule LU.b: 20 um). The kit's
+   DRC deck, as signoff runs it on the drawn core, executes the wide-metal spacing rules
+   (M1.e, M1.f, M2.e-M5.e, M2.f-M5.f and TM2.bR, in its log); margins.py's wide-metal
+   figures are the specification's own measurement beside it. An earlier note here said
+   the deck ran none of them, which its log does not bear out.
+8. The first drawn arms were two columns of MIMs beside one column of switches, each bit's
+   two MIMs about the array's centre, with no dummy ring and not in common centroid across
+   the arms. They are drawn again below (The trim arms on a fixed grid). The resistors are
+   common centroid with dummies; the pair and mirror are interdigitated with dummies.
 9. Code steps (F10, `make codestep`, on this design). Count over the 16 reference periods
    after one settle period against the static count at the new code: slow_cold 0.372
    (127 -> 128), -0.628 (0 -> 128), 0.133 (128 -> 64); fast_hot 0.199, 0.199, 0.335. Row
@@ -573,3 +588,44 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    0.955 MHz in that CI run (at least 1.05 and at most 0.95): the corners spread the R C
    product by x0.634 and x1.597 against tt, so both rows together need f(0)/f(255) of about
    2.78 at tt, beyond the 2.76 that the trim rows reach. Listed.
+
+### The trim arms on a fixed grid
+
+From the benches trim, ota and calib, the AC sweep (benches/acsweep.py) and its trial copies,
+with the OTA, resistors and arms extracted and the other blocks on the schematic. The
+attempts at trim_step on these arms are in the attempts notes for trim_step.
+
+1. Cost. `signoff extract` of the new arms (70 MIMs of which 40 are dummies, 84 switch and
+   inverter devices, 14 slices) takes about 1 s with its LVS match. One trim transient at
+   code 0 (40 us) takes 129 s of one core, against 114 s with the first arms (the same deck
+   on both extractions, timed by the CPU time of ngspice).
+2. With the first arms' sizes on the new grid, f(0) fell from 1.651 to 1.499 MHz and the
+   carries spread from 0.74 % (0->1) to 0.10 % (127->128). The X sheets carry 58 fF to VSS
+   (the first arms' X strap 20 fF) and node A 24 fF (10 fF): a long Metal4 line up the
+   column, the junctions of 14 series switches and the crossed rows' buses beside VCM's.
+   The fixed parts went down to 9.82/4.895 um and every bit was sized again.
+3. The AC sweep's operating point was not unique. An off plate floats behind its switch
+   and only leakage sets its voltage, so ngspice's operating point failed (gmin and source
+   stepping) and its transient fallback left the plates where the ramp had put them: two
+   sweeps of one code disagreed, and under mismatch one code read 1.4 % off its
+   neighbours. Fix: the sweep ties each plate to VCM through 10 Gohm, which stands in for
+   the switch's channel leakage and is 60 times the reactance of a plate's 1 fF at 1 MHz.
+   The operating point then converges at once, at the same VCM as with every bit on.
+4. The comparator's hysteresis (14 mV) holds either state at the operating point, where
+   SINE sits 1.3 mV under VCM, and its input pair loads SINE by about 13 fF more in one of
+   them: code 62 read 3.8 % below codes 61 and 63. Fix: the sweep holds the comparator
+   disabled, so it loads SINE the same at every code. The ota bench keeps its enabled
+   comparator as the next stage of the locked rows, and its operating point still comes
+   from ngspice's transient fallback (signoff notes it); its two codes read the same in
+   every run.
+5. The new arms have less range efficiency than the first ones: with every carry at
+   0.6985 % f(0)/f(255) would be about 2.72 in transient (2.718 in AC, against 2.759 for
+   the first arms; on the schematic both 2.80 with equal fixed parts). Meeting trim_top and
+   trim_bottom therefore needs carries near 0.716 %, and trim_step reads 0.7201 %
+   (pending). What was tried is in the attempts notes.
+6. The split of the fixed parts sets the loop gain: at 9.82/5.0 um the loop gain at
+   fast_hot was 1.38 (bench ota), at 9.3/6.2 um 1.28, at 8.8/7.3 um 1.18 and at 8.2/8.4 um
+   1.06.
+7. `make osc` and `make bench` simulated build/gds without building it, so the README's
+   first command failed on a fresh clone ("there is no file build/gds/wien_ota.gds"). Both
+   targets, and `make signoff`, now build the layout first.
