@@ -499,11 +499,10 @@ def draw_arms(layout):
     left_in, right_in = -SHEET_GAP, SLICE_RIGHT + SHEET_GAP
     sides = {-1: (left_in - CELL_W, left_in), 1: (right_in, right_in + CELL_W)}
 
-    # (bit or "fixed", half, y, crossed); bits 0 and 1 are the centre's two rows
-    rows = [(0, 0, d[0], False), (1, 0, -d[0], True)]
-    for i in range(2, 8):
-        rows += [(i, 0, d[i], False), (i, 1, -d[i], True)]
-    rows += [("fixed", 0, d["fixed"], False), ("fixed", 1, -d["fixed"], True)]
+    # (bit or "fixed", y, crossed); bits 0 and 1 are the centre's two rows
+    rows = [(0, d[0], False), (1, -d[0], True)]
+    for i in list(range(2, 8)) + ["fixed"]:
+        rows += [(i, d[i], False), (i, -d[i], True)]
     sheet_top = d["fixed"] + ROOM["fixed"] / 2 + MIM_MARGIN
 
     # X: a Metal5 sheet a side, bridged across the column at both fixed rows
@@ -532,7 +531,7 @@ def draw_arms(layout):
 
     stacks = {}
     code_ends = {}
-    for bit, half, y, crossed in rows:
+    for bit, y, crossed in rows:
         assert bit == "fixed" or slice_height(bit) <= SLICE_TOP, "a switch outgrows its row"
         if bit == "fixed":
             # series to A, shunt to VSS, each on its own island in the column
@@ -562,7 +561,7 @@ def draw_arms(layout):
             strap(side, inner, y, x_via - side * (TV1 / 2 + 0.42))
 
     # A and VCM along the column on Metal4, the supplies and the code on Metal3
-    top = max(y for _, _, y, _ in rows)
+    top = max(y for _, y, _ in rows)
     for net, level in (("A", 4), ("VCM", 4), ("VSS", 3), ("VDD", 3)):
         x = stacks[net][0][0]
         ends = [y for _, y in stacks[net]]

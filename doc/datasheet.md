@@ -72,22 +72,22 @@ Extracted core, bench calib unless noted; minimum and maximum over the three cor
 
 | figure | tt (typical) | slow_cold | fast_hot | min | max | limit |
 |---|---|---|---|---|---|---|
-| code found by the calibration (model) | 93 | 6 | 236 | 6 | 236 | 1-254 |
-| frequency at the code found (MHz) | 1.0036 | 1.0038 | 1.0021 | 1.0021 | 1.0038 | 0.98-1.02 |
-| frequency where the model lands (MHz, model) | 1.0030 | 1.0036 | 1.0024 | 1.0024 | 1.0036 | 0.988-1.012 |
+| code found by the calibration (model) | 93 | 7 | 235 | 7 | 235 | 1-254 |
+| frequency at the code found (MHz) | 1.0025 | 1.0066 | 0.9992 | 0.9992 | 1.0066 | 0.98-1.02 |
+| frequency where the model lands (MHz, model) | 1.0012 | 1.0056 | 1.0003 | 1.0003 | 1.0056 | 0.988-1.012 |
 | reset to done (ms, model) | 4.592 | 4.592 | 4.592 | 4.592 | 4.592 | 5 |
-| model against transistors, worst of 3 codes (%) | 0.066 | 0.028 | 0.040 | 0.028 | 0.066 | 0.6 |
-| supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.90 | 4.11 | 12.90 | 12 at tt |
-| duty cycle at the code found (%) | 49.8 | 48.8 | 50.0 | 48.8 | 50.0 | 40-60 |
-| SINE amplitude, peak (mV) | 338 | 321 | 304 | 304 | 338 | - |
-| EN to the first full-swing edge, worst of codes 0, 128, 255 (us, bench startup) | 0.93 | 1.44 | 0.63 | 0.63 | 1.44 | 20 |
-| f at code 0 (MHz) | 1.6508 | 1.0463 | 2.5654 | 1.0463 | 2.5654 | 1.65 at tt |
-| f at code 255 (MHz) | 0.5982 | 0.3743 | 0.9557 | 0.3743 | 0.9557 | 0.60 at tt |
-| OTA gain, worst of codes 0 and 255 (bench ota) | 4.82 | 4.95 | 4.44 | 4.44 | 4.95 | 3.6 |
-| loop gain, worst of codes 0 and 255 (bench ota) | 1.561 | 1.628 | 1.407 | 1.407 | 1.628 | 1.2 |
+| model against transistors, worst of 3 codes (%) | 0.133 | 0.118 | 0.140 | 0.118 | 0.140 | 0.6 |
+| supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.92 | 4.11 | 12.92 | 12 at tt |
+| duty cycle at the code found (%) | 49.8 | 48.7 | 50.1 | 48.7 | 50.1 | 40-60 |
+| SINE amplitude, peak (mV) | 336 | 316 | 302 | 302 | 336 | - |
+| EN to the first full-swing edge, worst of codes 0, 128, 255 (us, bench startup) | 0.91 | 1.41 | 0.62 | 0.62 | 1.41 | 20 |
+| f at code 0 (MHz) | 1.6508 | 1.0569 | 2.5299 | 1.0569 | 2.5299 | 1.65 at tt |
+| f at code 255 (MHz) | 0.5994 | 0.3764 | 0.9518 | 0.3764 | 0.9518 | 0.60 at tt |
+| OTA gain, worst of codes 0 and 255 (bench ota) | 4.76 | 4.89 | 4.42 | 4.42 | 4.89 | 3.6 |
+| loop gain, worst of codes 0 and 255 (bench ota) | 1.532 | 1.608 | 1.380 | 1.380 | 1.608 | 1.2 |
 | SINE capacitance (fF, bench cout) | 35.5 | 35.1 | 38.0 | 35.1 | 38.0 | 30 (own row) |
 | held enable falls after EN, oscillator stalled (us, bench enhold) | 4.13 | 6.91 | 2.42 | 2.42 | 6.91 | 10 (own row) |
-| current after the held enable falls (nA, bench enhold) | 5.88 | 0.46 | 156.3 | 0.46 | 156.3 | 500 (own row) |
+| current after the held enable falls (nA, bench enhold) | 5.96 | 0.46 | 162.0 | 0.46 | 162.0 | 500 (own row) |
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
@@ -100,9 +100,9 @@ that the logic found on the model. Only the trimmed error binds (2 %).
 
 | corner | before trim, code 93 (model) | after trim (extracted core) | code |
 |---|---|---|---|
-| tt | +0.30 % | +0.36 % | 93 |
-| slow_cold | -36.92 % | +0.38 % | 6 |
-| fast_hot | +58.43 % | +0.21 % | 236 |
+| tt | +0.12 % | +0.25 % | 93 |
+| slow_cold | -36.67 % | +0.66 % | 7 |
+| fast_hot | +56.65 % | -0.08 % | 235 |
 | tt, 5 mismatch samples (make mismatch) | -1.09 to +0.13 % | +0.19 to +0.41 % | 90-93 |
 
 Under mismatch the code found moves by up to three steps, and the trimmed frequency stays
@@ -136,21 +136,31 @@ at fast_hot the leakage of the divider switches and the comparator reaches 166 n
 
 ## Trim range and step
 
-At tt (bench trim, extracted core) code 0 gives 1.6511 MHz and code 255
-0.5983 MHz. The largest step between adjacent codes lies at the carries;
-it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
+At tt (bench trim, extracted core) code 0 gives 1.6511 MHz and code 255 0.5995 MHz. The
+largest step between adjacent codes lies at the carries; it is 0.7201 % at the carry
+63->64, over the 0.7 % of the specification.
 
 | carry | 0->1 | 1->2 | 3->4 | 7->8 | 15->16 | 31->32 | 63->64 | 127->128 |
 |---|---|---|---|---|---|---|---|---|
-| step (%) | 0.705 | 0.703 | 0.695 | 0.673 | 0.687 | 0.662 | 0.681 | 0.658 |
+| step (%) | 0.714 | 0.715 | 0.718 | 0.712 | 0.710 | 0.718 | 0.720 | 0.720 |
+
+Every adjacent step was screened by the zero-phase frequency of the cut loop at all 256
+codes (AC, extracted core, in bench trim). Its largest step is 0.717 % at code 1 (1->2);
+the largest steps that are not carries, run again in transient, are 2->3 (0.697 %), 5->6
+(0.682 %), 9->10 (0.675 %) and 13->14 (0.646 %). The AC figures differ from the transient
+by up to 0.03 points, so they only choose which steps the transient reads.
+
+Under mismatch of the arms' capacitors and switches and of the rest of the core (20
+fixed-seed samples, AC sweep at tt, `make armsmatch`), the largest step of each sample is
+ARMSMATCH.
 
 ## Other figures at tt
 
-- Duty cycle at code 93 under mismatch, 20 samples: 47.9 to 50.3 % (bench clock, extracted core).
-- Loop gain at fast_hot under mismatch, 20 samples: 1.343 to 1.457 (bench ota, extracted core).
-- THD at SINE: 18.4 % (bench clock, extracted core; the stretch goal is 5 %).
-- Frequency change at code 93 from 1.08 to 1.32 V: 1.032 % (bench vsens, extracted core; the stretch goal is 1 %).
-- Current 15-22 us after EN falls with the oscillator stalled: 5.88 nA (bench enhold).
+- Duty cycle at code 93 under mismatch, 20 samples: 47.9 to 50.7 % (bench clock, extracted core).
+- Loop gain at fast_hot under mismatch, 20 samples: 1.318 to 1.430 (bench ota, extracted core).
+- THD at SINE: 17.9 % (bench clock, extracted core; the stretch goal is 5 %).
+- Frequency change at code 93 from 1.08 to 1.32 V: 0.963 % (bench vsens, extracted core; the stretch goal is 1 %).
+- Current 15-22 us after EN falls with the oscillator stalled: 5.96 nA (bench enhold).
 - Calibration logic after the kit's stock OpenROAD flow: no routing violation, worst setup slack 93.49 ns and hold slack 0.071 ns at the slow and fast corners with a 5 % derate (bench flow).
 
 ## Plots
@@ -163,10 +173,10 @@ it is 0.7045 % at the carry 0->1, over the 0.7 % of the specification.
 
 ## Known limits
 
-- The largest trim step at tt is 0.7045 % at the carry 0->1, over 0.7 %
-  (six recorded attempts, see the attempts notes for trim_step). The 5 % reach margins
-  beyond the corners are not met (f(0) 1.0463 MHz at slow_cold, f(255)
-  0.9557 MHz at fast_hot).
+- The largest trim step at tt is 0.7201 % at the carry 63->64, over 0.7 % (four recorded
+  attempts on the arms drawn on a fixed grid, see the attempts notes for trim_step). The
+  5 % reach margin below the corners is not met at fast_hot (f(255) 0.9518 MHz); the one
+  above them is (f(0) 1.0569 MHz at slow_cold).
 - SINE's capacitance is over the 30 fF budget; the arms are tuned with it in place.
 - THD at SINE is high, because the tail current limits the amplitude hard.
 - IBIAS must come from a constant-gm reference. With a constant 0.5 uA the loop gain at
