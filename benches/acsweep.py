@@ -37,14 +37,42 @@ def plate_nets(text):
     return nets
 
 
+def circuit(text):
+    """The ota bench's circuit for a command bench: its lines up to .control, less its title,
+    options and the cells' includes, which the netlist brings, with the comparator held
+    disabled. Its hysteresis lets the operating point settle in either state, and its input
+    pair loads SINE by some 13 fF more in one of them; disabled, it loads SINE the same at
+    every code."""
+    if ".control" not in text:
+        raise measure.MeasureError("the ota bench has no .control section")
+    lines, comparators = [], 0
+    for line in text.split(".control")[0].splitlines()[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".option":
+            continue
+        if words and words[0].lower() == ".include" and "$ROOT/spice/" in line:
+            continue
+        if words and words[0] == "Xcomp":
+            if len(words) < 4 or words[3] != "en":
+                raise measure.MeasureError(f"unexpected comparator line: {line!r}")
+            words[3] = "0"
+            line = " ".join(words)
+            comparators += 1
+        lines.append(line.replace("$PDK_ROOT", tran.env("PDK_ROOT")).replace("$ROOT", ROOT))
+    if comparators != 1:
+        raise measure.MeasureError(f"{comparators} comparators in the ota bench, expected 1")
+    return "\n".join(lines) + "\n"
+
+
 def deck(codes, header, netlist):
     """The ota bench's loop, cut at the OTA's INP, run at every code in turn. Each code gets
     a coarse sweep, then a linear one over BAND around the crossing, read between its two
     points by hand because meas rounds its result to seven digits."""
-    pdk = tran.env("PDK_ROOT")
     runs = " ".join(str(c) for c in codes)
     with open(netlist) as f:
         plates = plate_nets(f.read())
+    with open(os.path.join(ROOT, "benches", "ota.spice")) as f:
+        loop = circuit(f.read())
     # An off plate floats behind its switch and only leakage sets its operating point, which
     # the solver then fails to find. 10 Gohm to vcm stands in for the switch's channel
     # leakage: it gives one operating point, and at 1 MHz it is 60 times the reactance of a
@@ -53,56 +81,7 @@ def deck(codes, header, netlist):
     return f"""* wien core loop gain at {len(codes)} codes, cut at the OTA's INP
 .include {header}
 .include {netlist}
-.include {ROOT}/benches/iref_cgm.spice
-.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
-Vdd VDD 0 {{vdd}}
-* EN and CODE bits driven through kit inverters (their inputs are the complements)
-Ven enb 0 0
-XIen en enb VDD 0 sg13g2_inv_1
-Vc0 c0b 0 {{vdd*(1-b0)}}
-Vc1 c1b 0 {{vdd*(1-b1)}}
-Vc2 c2b 0 {{vdd*(1-b2)}}
-Vc3 c3b 0 {{vdd*(1-b3)}}
-Vc4 c4b 0 {{vdd*(1-b4)}}
-Vc5 c5b 0 {{vdd*(1-b5)}}
-Vc6 c6b 0 {{vdd*(1-b6)}}
-Vc7 c7b 0 {{vdd*(1-b7)}}
-XI0 code0 c0b VDD 0 sg13g2_inv_1
-XI1 code1 c1b VDD 0 sg13g2_inv_1
-XI2 code2 c2b VDD 0 sg13g2_inv_1
-XI3 code3 c3b VDD 0 sg13g2_inv_1
-XI4 code4 c4b VDD 0 sg13g2_inv_1
-XI5 code5 c5b VDD 0 sg13g2_inv_1
-XI6 code6 c6b VDD 0 sg13g2_inv_1
-XI7 code7 c7b VDD 0 sg13g2_inv_1
-* bias and common mode, as in wien_top
-Xref VDD 0 ibias iref_cgm
-Xbias VDD 0 en ibias nbias wien_bias
-Xcm VDD 0 en vcm wien_cm
-Cw_nbias nbias 0 10f  $ estimated wire load, as in wien_top
-Cw_vcm   vcm   0 15f  $ estimated wire load, as in wien_top
-Cw_sine  sine  0 5f   $ estimated wire load, as in wien_top
-* the loop, cut at in+: INP = vcm + vac
-Vac inp vcm dc 0 ac 1
-Xota VDD 0 nbias inp vcm sine wien_ota
-Xres 0 sine a x vcm wien_res
-Xarms VDD 0 vcm code7 code6 code5 code4 code3 code2 code1 code0 a x wien_arms
-* X's load: a copy of the OTA (its INP device on X), its output tied to VDD
-Xdum VDD 0 nbias x vcm VDD wien_ota
-* core's own wire loads (as in wien_core)
-Cw_x    x    0 4f
-Cw_sine2 sine 0 3f
-Cw_vcmc vcm  0 5f
-Cw_nbc  nbias 0 3f
-Cw_a    a    0 3f
-* SINE's next stage: the comparator, its output loaded by an inverter
-* The comparator's hysteresis lets the operating point settle in either state, and its
-* input pair loads SINE by some 13 fF more in one of them; held disabled, it loads SINE
-* the same at every code.
-Xcomp VDD 0 0 sine vcm nbias cmp wien_comp
-XIl cl cmp VDD 0 sg13g2_inv_1
-{leaks}.control
+{loop}{leaks}.control
 set num_threads=1
 set numdgt=12
 compose codes values {runs}

@@ -17,7 +17,8 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xb.xdut.sine) v(xb.xdut.vcm)
-tran 2n 41u 0 2n
+* 43 us: the slowest clock read, code 93 at -40 C in make drift (0.83 MHz), ends its window by 41.5 us
+tran 2n 43u 0 2n
 let hv = 0.5 * vecmax(v(vdd))
 set h = $&hv
 meas tran ta when v(clk)=$h rise=1 td=26u

@@ -202,3 +202,44 @@ Cw1 X net_0_5_n8_855 4e-16
         text = ".subckt wien_arms A X VSS\nX1 A X cap_cmim w=9u l=9u\n.ends\n"
         with self.assertRaises(MeasureError):
             acsweep.plate_nets(text)
+
+
+class Circuit(unittest.TestCase):
+    DECK = """* ota: loop gain
+.include $PDK_ROOT/kit/stdcell/spice/cells.spice
+.include $ROOT/benches/iref_cgm.spice
+.include $ROOT/spice/wien_comp.spice
+Vdd VDD 0 {vdd}
+Xcomp VDD 0 en sine vcm nbias cmp wien_comp
+.option method=gear reltol=1e-4
+.control
+ac dec 200 100k 10meg
+.endc
+.end
+"""
+
+    def setUp(self):
+        os.environ.setdefault("PDK_ROOT", "/kit")
+
+    def test_known(self):
+        lines = acsweep.circuit(self.DECK).splitlines()
+        self.assertIn("Xcomp VDD 0 0 sine vcm nbias cmp wien_comp", lines)
+        self.assertIn(f".include {acsweep.ROOT}/benches/iref_cgm.spice", lines)
+        self.assertIn(f".include {os.environ['PDK_ROOT']}/kit/stdcell/spice/cells.spice", lines)
+        self.assertFalse(any("wien_comp.spice" in x or x.startswith(".option")
+                             or x.startswith("* ota") or "ac dec" in x for x in lines))
+
+    def test_no_control(self):
+        with self.assertRaises(MeasureError):
+            acsweep.circuit(self.DECK.replace(".control", ".ctrl"))
+
+    def test_comparator_count(self):
+        with self.assertRaises(MeasureError):
+            acsweep.circuit(self.DECK.replace("Xcomp", "Xcmp"))
+        twice = self.DECK.replace("Vdd VDD", "Xcomp VDD 0 en a b c d wien_comp\nVdd VDD")
+        with self.assertRaises(MeasureError):
+            acsweep.circuit(twice)
+
+    def test_comparator_already_off(self):
+        with self.assertRaises(MeasureError):
+            acsweep.circuit(self.DECK.replace("0 en sine", "0 0 sine"))

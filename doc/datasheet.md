@@ -128,11 +128,11 @@ temperature has moved by about 8 C.
 
 | condition | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| oscillating at the code found, IBIAS included (uA) | 7.60 | 4.11 | 12.90 | calib |
-| EN low, IBIAS pin included (nA) | 5.88 | 0.21 | 166 | pdown |
+| oscillating at the code found, IBIAS included (uA) | 7.60 | 4.11 | 12.92 | calib |
+| EN low, IBIAS pin included (nA) | 6.02 | 0.22 | 179 | pdown |
 
 The 12 uA limit is set at tt, 1.2 V and 27 C. The power-down goal of 50 nA is set at tt;
-at fast_hot the leakage of the divider switches and the comparator reaches 166 nA.
+at fast_hot leakage reaches 179 nA (166 nA with the first drawn arms).
 
 ## Trim range and step
 

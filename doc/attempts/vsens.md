@@ -1,12 +1,16 @@
 # vsens: recorded attempt
 
-State now: vsens is missed. Bench vsens at tt and code 93 reads 1.03 % on the extracted core
-(1.24 % on the schematic), with the frequency falling as the supply rises. The sine's
-amplitude rises with the supply, and the frequency falls with the amplitude, most steeply
-where the sine's top reaches the PMOS mirror's triode region. The comparator pulls the other
-way by 0.7 %. One attempt follows, the tail cut to its start-up need, which takes the sine
-off the mirror's limit. It meets the row on the schematic (0.45 %) but spends the loop-gain
-margin that the drawn OTA needs, so it is not taken into the design.
+State now: vsens is met, 0.963 % at tt and code 93 on the extracted core with the arms
+drawn on a fixed grid (bench vsens in the signoff run of that design), where the first
+drawn arms read 1.03 % (1.24 % on the schematic). The circuit of the OTA and the comparator
+did not change; the arms' fixed parts (9.82/4.895 um against 10.01/6.93 um) and their
+parasitics did. Which of these moved vsens was not traced, and the margin is small, so the
+mechanism below still stands. The sine's amplitude
+rises with the supply, and the frequency falls with the amplitude, most steeply where the
+sine's top reaches the PMOS mirror's triode region. The comparator pulls the other way by
+0.7 %. One attempt follows, the tail cut to its start-up need, which takes the sine off
+the mirror's limit. It met the row on the schematic (0.45 %) but spent the loop-gain
+margin that the drawn OTA needs, so it was not taken into the design.
 
 Row vsens: |f(1.32 V) - f(1.08 V)| / f(1.2 V) at a fixed code, at most 1 % at 27 C (bench
 vsens, tt). It is a stretch row and gates nothing.
