@@ -68,11 +68,39 @@ def startup(run, out):
     print(f"wrote {out}")
 
 
+def steps(run, out):
+    path = os.path.join(run, "spec", "trim", "tt", "acsweep.csv")
+    try:
+        rows = [line.split(",") for line in open(path).read().splitlines()[1:]]
+    except OSError as e:
+        raise SystemExit(f"plots: {e}")
+    pts = [(int(c), float(s)) for c, _, s in rows if s]
+    if len(pts) != 255:
+        raise SystemExit(f"plots: {path} holds {len(pts)} steps, not 255")
+    carries = {a for a, _ in measure.CARRIES}
+    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    ax.plot([c for c, _ in pts], [s for _, s in pts], ".", ms=3, color="tab:blue",
+            label="every step (AC)")
+    ax.plot([c for c, _ in pts if c in carries], [s for c, s in pts if c in carries], "o",
+            ms=5, mfc="none", color="tab:red", label="carries")
+    ax.axhline(0.7, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("lower code of the step")
+    ax.set_ylabel("f(c)/f(c+1) - 1 (%)")
+    ax.set_title("wien: trim steps at tt, zero-phase frequency of the cut loop "
+                 "(extracted core)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/wien"
     here = os.path.dirname(os.path.abspath(__file__))
     f_vs_code(run, os.path.join(here, "f_vs_code.png"))
     startup(run, os.path.join(here, "startup.png"))
+    steps(run, os.path.join(here, "trim_steps.png"))
 
 
 if __name__ == "__main__":

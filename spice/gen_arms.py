@@ -7,7 +7,7 @@ import pathlib
 
 # FIXED PARTS, one MIM a half: (w, l) in um
 C1_FIXED = (9.820, 9.820)     # series arm, A to X
-C2_FIXED = (4.895, 4.895)       # shunt arm, VSS to X
+C2_FIXED = (4.895, 4.895)     # shunt arm, VSS to X
 
 # BITS, one MIM a half: (w, l) in um
 BITS = {
@@ -21,8 +21,8 @@ BITS = {
     7: (9.780, 10.055),
 }
 
-# Bit 0's shunt-arm gate is wider than it needs to be. Its junctions on VCM lighten bit 0
-# below what the smallest legal MIM gives.
+# Bit 0's shunt-arm gate is wider than it needs to be. Its junctions load the off plate, so
+# bit 0 switches less than the smallest legal MIM would.
 BIT0_SHUNT_SWITCH_W = 1.75
 
 

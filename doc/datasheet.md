@@ -118,8 +118,8 @@ process and 1.2 V, the frequency drifts with the rhigh resistors' temperature co
 
 | temperature | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| frequency (MHz) | 0.8362 | 1.0036 | 1.1507 |
-| against 27 C | -16.7 % | 0 | +14.7 % |
+| frequency (MHz) | 0.8356 | 1.0025 | 1.1481 |
+| against 27 C | -16.7 % | 0 | +14.5 % |
 
 An application that needs 2 % over temperature must run the calibration again when the die
 temperature has moved by about 8 C.
@@ -166,6 +166,8 @@ ARMSMATCH.
 ## Plots
 
 ![Frequency against code at the three corners](f_vs_code.png)
+
+![Every adjacent trim step at tt by AC](trim_steps.png)
 
 ![Start-up at code 128 at the three corners](startup.png)
 
