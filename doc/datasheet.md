@@ -151,8 +151,22 @@ the largest steps that are not carries, run again in transient, are 2->3 (0.697 
 by up to 0.03 points, so they only choose which steps the transient reads.
 
 Under mismatch of the arms' capacitors and switches and of the rest of the core (20
-fixed-seed samples, AC sweep at tt, `make armsmatch`), the largest step of each sample is
-ARMSMATCH.
+fixed-seed samples, AC sweep at tt, `make armsmatch`), the largest step of each sample lies
+at a carry and reads 0.709 to 0.790 % (nominal 0.717 %), so every sample misses the 0.7 %
+of the specification, as the nominal design does:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| largest step (%) | 0.717 | 0.731 | 0.734 | 0.773 | 0.739 | 0.724 | 0.709 | 0.729 | 0.719 | 0.732 |
+| at the step from code | 1 | 127 | 63 | 31 | 127 | 15 | 3 | 127 | 31 | 3 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| largest step (%) | 0.726 | 0.790 | 0.779 | 0.716 | 0.717 | 0.718 | 0.728 | 0.721 | 0.725 | 0.744 |
+| at the step from code | 31 | 127 | 127 | 3 | 1 | 1 | 1 | 3 | 3 | 127 |
+
+The upper carries spread by about 0.02-0.03 points from sample to sample, ten times the
+window that the nominal tuning aims at.
 
 ## Other figures at tt
 

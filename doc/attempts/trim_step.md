@@ -90,6 +90,11 @@ their TopMetal1 covers by more than the 0.04 fF/um that the fit assumes.
 
 Best figure: attempt 3, 0.7201 % at 63->64 with f(0) 1.6511 and f(255) 0.5995 MHz.
 
+Mismatch spreads the carries further than the window. In 20 fixed-seed samples of the AC
+sweep at tt (`make armsmatch`) the largest step reads 0.709 to 0.790 % against 0.717 %
+nominal (sigma 0.022 points), always at a carry, most often 127->128. A nominal design
+with every carry at 0.6985 % would still miss the row in most samples.
+
 What would meet it:
 
 - X sheets sized per row (about 40 % of their area) and node A's Metal4 line kept away from
