@@ -17,7 +17,8 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
                                                                 code[7:0] done fail
 ```
 
-Results of `.ci/run` on a fresh clone of CIREV (CITIME on 8 cores).
+Results of `.ci/run` on a fresh clone of 416d7dd (43 min 48 s on 8 cores, with two other
+ngspice runs on the machine throughout).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other

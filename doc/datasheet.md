@@ -103,10 +103,10 @@ that the logic found on the model. Only the trimmed error binds (2 %).
 | tt | +0.12 % | +0.25 % | 93 |
 | slow_cold | -36.67 % | +0.66 % | 7 |
 | fast_hot | +56.65 % | -0.08 % | 235 |
-| tt, 5 mismatch samples (make mismatch) | -1.09 to +0.13 % | +0.19 to +0.41 % | 90-93 |
+| tt, 5 mismatch samples (make mismatch) | -1.22 to -0.05 % | +0.13 to +0.50 % | 90-92 |
 
 Under mismatch the code found moves by up to three steps, and the trimmed frequency stays
-within +0.19 to +0.41 % (bench calib with 5 fixed-seed samples of the transistors, the
+within +0.13 to +0.50 % (bench calib with 5 fixed-seed samples of the transistors, the
 resistors and the capacitors at tt, extracted core, `make mismatch`; the error before trim
 is the sample's own model at code 93).
 
@@ -203,13 +203,13 @@ window that the nominal tuning aims at.
 
 ## Source of the figures
 
-- CI run: `.ci/run` on a fresh clone of 1d18f25 (26 min 13 s on 8 cores), which
-  runs `signoff run` on signoff/wien.toml and signoff/core.toml. Every table above that
-  names bench calib, startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt
-  comes from it, with the core extracted from layout/core.py's layout. The plots are typed
-  out by doc/plots.py from that run.
-- `make mismatch` and `make drift` on fa998aa. The circuit is that of the CI
-  run. Bench clock measured the same 12 periods; calib averaged 16 periods (12 in the CI
-  run) and ran the calibration logic of that revision.
+- CI run: `.ci/run` on a fresh clone of 416d7dd (43 min 48 s on 8 cores), which runs `signoff run`
+  on signoff/wien.toml and signoff/core.toml. Every table above that names bench calib,
+  startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt comes from it, with
+  the core extracted from layout/core.py's layout, and so do the model tables. The plots
+  are typed out by doc/plots.py from a `make signoff` run of the same circuit, whose
+  figures equal the CI run's.
+- `make mismatch` and `make armsmatch` on 89cd363, and `make drift` on fde468c, the circuit
+  of the CI run (fde468c runs bench clock to 43 us instead of 41 us, with the same window).
 - Power-down at slow_cold and fast_hot: `signoff sim signoff/wien.toml pdown --corner
-  slow_cold,fast_hot` on the same revision.
+  slow_cold,fast_hot` on 89cd363.

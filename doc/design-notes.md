@@ -550,7 +550,7 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    two MIMs about the array's centre, with no dummy ring and not in common centroid across
    the arms. They are drawn again below (The trim arms on a fixed grid). The resistors are
    common centroid with dummies; the pair and mirror are interdigitated with dummies.
-9. Code steps (F10, `make codestep`, on this design). Count over the 16 reference periods
+9. Code steps (F10, `make codestep`, with the first drawn arms). Count over the 16 reference periods
    after one settle period against the static count at the new code: slow_cold 0.372
    (127 -> 128), -0.628 (0 -> 128), 0.133 (128 -> 64); fast_hot 0.199, 0.199, 0.335. Row
    codestep_count (at most 1) is met at both. The period settles slowly: the fitted time
@@ -560,7 +560,7 @@ extracted (layout/core.py, Magic through signoff) and the other blocks on the sc
    The settled frequency after a step and the static one differ by up to 5e-4 at fast_hot
    (1.384754 against 1.384040 MHz), so the static runs (36 us of settling) are not settled
    to that level either.
-10. Crossings (`make crossings`, on this design): at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs
+10. Crossings (`make crossings`, with the first drawn arms): at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs
    and ff 85 C 1.08 V bcs every block's bench ran and its rows held except: the power-down
    current at ff 85 C 1.08 V reads 146 nA, 144 nA after a held stall (the 50 nA goal is set
    at tt; hold_idd_corners' 500 nA corner bound holds), and c_out reads 42.3 fF at ss 85 C.
@@ -629,3 +629,22 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
 7. `make osc` and `make bench` simulated build/gds without building it, so the README's
    first command failed on a fresh clone ("there is no file build/gds/wien_ota.gds"). Both
    targets, and `make signoff`, now build the layout first.
+8. Crossings (`make crossings`) on these arms, at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs
+   and ff 85 C 1.08 V bcs: start-up 1.40 us at worst (ss 85 C); OTA gain 4.09 and loop gain
+   1.272 at ss 85 C (1.314 with the first arms), 1.202 at worst over 20 mismatch samples
+   there (1.270), so the margin of loop_gain_mc's 1.2 at that crossing is nearly gone; c_out
+   43.0 fF at ss 85 C; the power-down current at ff 85 C 1.08 V 162 nA, 148 nA after a held
+   stall (146 and 144 nA). Two benches stopped at ff -40 C 1.32 V: clkgate ("Timestep too
+   small" at the clock buffer's node inb at 28.1 us, as it did once with 77 pF on vcm) and
+   one of ota's 20 mismatch samples (its operating point, by the transient fallback); both
+   stand on the pending list. With a constant 0.5 uA IBIAS the OTA's gain at fast_hot is
+   3.26 and the loop gain 1.01 (3.29 and 1.04 before); the oscillator still starts in
+   0.84 us.
+9. CI time. `make signoff` on these arms took 38.9 min on 8 cores (spec 1949 s, faults
+   367 s, 279 CPU-min), and `.ci/run` on a fresh clone 43.8 min with two other ngspice
+   runs on the machine; the first arms' run took 25.4 min (spec 1319 s). A whole-IP
+   transient costs 13 % more CPU (item 1: 84 PSP devices in the arms against 48, one switch
+   pair and inverter a half bit), and bench trim adds the AC sweep (4.5 CPU-min) and up to
+   eight more transients. CI is over its 30 min aim. The way back is fewer devices in the
+   arms (one switch a bit and arm, the halves joined on TopMetal1) and smaller X sheets;
+   neither is done yet.
