@@ -648,3 +648,11 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    eight more transients. CI is over its 30 min aim. The way back is fewer devices in the
    arms (one switch a bit and arm, the halves joined on TopMetal1) and smaller X sheets;
    neither is done yet.
+10. Code steps (F10, `make codestep`) on these arms. Count over the 16 reference periods
+   after one settle period against the static count at the new code: slow_cold 0.111
+   (127 -> 128), 0.111 (0 -> 128), 0.899 (128 -> 64); fast_hot 0.174, 0.174, 0.806. Row
+   codestep_count (at most 1) is met at both, with less margin than on the first arms
+   (0.628 and 0.335 at worst). Read by phase, the error is 0.04 cycles at slow_cold and
+   0.31-0.37 cycles at fast_hot, so most of each count error is the window's quantisation.
+   The fitted settling time constants are 55-63 us at slow_cold and 15.5 us at fast_hot
+   (46-89 us and 15 us on the first arms).
