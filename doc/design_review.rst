@@ -50,8 +50,9 @@ reason.
      - high
      - A 22% rppd share in R1, R2, RL and Rref; the window set from transistor runs.
      - Own rows f_top_slow_cold (>= 1.05 MHz), f_bottom_fast_hot (<= 0.95 MHz) and
-       code_inside (1..254 at every corner), from bench calib; the two reach rows are
-       missed by 0.3-0.6 % and stand in signoff/pending.
+       code_inside (1..254 at every corner), from bench calib; f_top_slow_cold is met
+       (1.0569 MHz), f_bottom_fast_hot is missed by 0.2 % (0.9518 MHz) and stands in
+       signoff/pending.
    * - F5
      - 40 fF on SINE shrinks f(0)/f(255) from 2.77 to 2.64.
      - high

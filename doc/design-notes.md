@@ -656,3 +656,8 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    0.31-0.37 cycles at fast_hot, so most of each count error is the window's quantisation.
    The fitted settling time constants are 55-63 us at slow_cold and 15.5 us at fast_hot
    (46-89 us and 15 us on the first arms).
+11. Make targets started together each run `make layout` first, and two KLayout runs that
+   load the kit's PCell library at the same moment collide on a temporary file of the
+   library's ("No such file or directory: /tmp/via_stack_code_pre.py"), so one target
+   stopped at its layout. Start such targets one after another, or build the layout once
+   and then start them; the targets themselves are unchanged.
