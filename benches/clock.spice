@@ -5,6 +5,8 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU and a 4 ns largest step, as benches/tran.py (reasons there)
+.option klu
 .param code=93
 * POWER-UP
 * supplies ramp from 0, so the operating point is the unpowered circuit
@@ -18,7 +20,7 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 set num_threads=1
 save v(clk) v(vdd) v(xb.xdut.sine) v(xb.xdut.vcm)
 * 43 us: the slowest clock read, code 93 at -40 C in make drift (0.83 MHz), ends its window by 41.5 us
-tran 2n 43u 0 2n
+tran 4n 43u 0 4n
 let hv = 0.5 * vecmax(v(vdd))
 set h = $&hv
 meas tran ta when v(clk)=$h rise=1 td=26u

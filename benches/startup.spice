@@ -5,6 +5,8 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU and a 4 ns largest step, as benches/tran.py (reasons there)
+.option klu
 .param code=0
 * POWER-UP
 * supplies ramp from 0, so the operating point is the unpowered circuit
@@ -21,7 +23,7 @@ set wr_singlescale
 foreach c 0 128 255
   alterparam code=$c
   reset
-  tran 2n 42u 0 2n
+  tran 4n 42u 0 4n
   wrdata start_c$c v(clk) v(xb.en) v(vdd)
 end
 .endc

@@ -7,6 +7,10 @@ import measure
 ROOT = os.getcwd()
 FIGS = ["f_mhz", "idd_ua", "duty_pct", "amp_mv", "t_su_us"]
 T_EN_US = 6.0        # EN rises, once the bias reference has started
+# Largest time step. At code 93 tt (clock bench) 4 ns moved f by 1e-5 and the duty by 0.01
+# points against 2 ns, at 26 % less CPU; 6 ns moved f by 5e-5, and 5 ns once stopped a
+# whole-IP run at a comparator edge (design notes).
+T_MAX_NS = 4
 
 # SLOWEST CODE-0 FREQUENCY A RUN MAY SEE, MHz
 # About 6 % under calib's f(0) at each corner (1.651, 1.046 and 2.566 MHz), so a run stops
@@ -38,6 +42,8 @@ def includes(header, netlist):
 .include {ROOT}/benches/fixture.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU: the same figures as Sparse 1.3 to 1e-6, and a third less CPU
+.option klu
 """
 
 
@@ -75,7 +81,7 @@ Xb vdd vdrv 0 en_s clk {bench}
 .control
 set num_threads=1
 {saves}save v(clk) v(xb.xdut.sine) vdd#branch
-tran 2n {tstop_us:.3f}u 0 2n
+tran {T_MAX_NS}n {tstop_us:.3f}u 0 {T_MAX_NS}n
 {writes}meas tran tsu when v(clk)={half:.4f} rise=1 td={T_EN_US:g}u
 meas tran ta when v(clk)={half:.4f} rise=1 td={settle_us}u
 meas tran tb when v(clk)={half:.4f} rise={periods + 1} td={settle_us}u
@@ -184,7 +190,7 @@ Xload vdrv 0 clk wien_clkload
 set num_threads=1
 set wr_singlescale
 save v(clk) v(xdut.xcore.x) v(xdut.sine)
-tran 2n {t_stop_us:.3f}u 0 2n
+tran {T_MAX_NS}n {t_stop_us:.3f}u 0 {T_MAX_NS}n
 wrdata step.txt v(clk) v(xdut.xcore.x) v(xdut.sine)
 let t_last = time[length(time) - 1]
 echo "t_last = $&t_last"

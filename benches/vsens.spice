@@ -5,6 +5,8 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU and a 4 ns largest step, as benches/tran.py (reasons there)
+.option klu
 .param code=93 vnom={vdd} vs=1.0
 Vdd vdd 0 pwl(0 0 1u {vnom*vs})
 Vdrv vdrv 0 pwl(0 0 1u {vnom*vs})
@@ -18,7 +20,7 @@ save v(clk) v(vdd)
 foreach s 0.9 1.1 1.0
   alterparam vs=$s
   reset
-  tran 2n 61u 0 2n
+  tran 4n 61u 0 4n
   let hv = 0.5 * vecmax(v(vdd))
   set h = $&hv
   meas tran ta when v(clk)=$h rise=1 td=36u

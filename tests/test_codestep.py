@@ -265,7 +265,7 @@ class StepDeck(unittest.TestCase):
         with mock.patch.dict(os.environ, {"PDK_ROOT": "/pdk"}):
             text = tran.step_deck(127, 128, 1.2, "h.spice", "n.spice", 36.0, 560.0)
         self.assertIn("Vc7 s7 0 pwl(0 0.0000 36.0u 0.0000 36.001u 1.2000)", text)
-        self.assertIn("tran 2n 560.000u 0 2n", text)
+        self.assertIn("tran 4n 560.000u 0 4n", text)
         self.assertIn("Xdut vdd 0 en ibias c7 c6 c5 c4 c3 c2 c1 c0 clk wien_top", text)
 
     def test_no_kit(self):

@@ -191,7 +191,8 @@ class StepRunDeck(unittest.TestCase):
         text = self.deck(step=(128, 46.0), t_stop_us=106.0, edges=True)
         self.assertIn("Xb vdd vdrv 0 en_s clk wien_bench_step code=0 code_to=128 t_step=46.0u",
                       text)
-        self.assertIn("tran 2n 106.000u 0 2n", text)
+        self.assertIn("tran 4n 106.000u 0 4n", text)
+        self.assertIn("\n.option klu\n", text)
         self.assertIn("wrdata clk.txt v(clk)", text)
 
     def test_held_is_unchanged(self):
@@ -221,8 +222,8 @@ class StopTime(unittest.TestCase):
 
     def test_known(self):
         # 16 periods at 1.55 MHz / (1 + 0.0069 x 255) after 26 us
-        self.assertIn("tran 2n 54.485u 0 2n", self.deck(255, 1.55))
-        self.assertIn("tran 2n 36.323u 0 2n", self.deck(0, 1.55))
+        self.assertIn("tran 4n 54.485u 0 4n", self.deck(255, 1.55))
+        self.assertIn("tran 4n 36.323u 0 4n", self.deck(0, 1.55))
 
     def test_corners(self):
         self.assertEqual(tran.f0_floor("tt"), 1.55)
@@ -254,20 +255,20 @@ class Rerun(unittest.TestCase):
         figs, decks = self.run_with(["Error: measure  tb  when(WHEN) : out of interval\n",
                                      self.GOOD])
         self.assertEqual(len(decks), 2)
-        self.assertIn("tran 2n 36.394u 0 2n", decks[0])
+        self.assertIn("tran 4n 36.394u 0 4n", decks[0])
         # 16 periods at the slowest clock, 0.97 MHz / (1 + 0.0069 x 255)
-        self.assertIn("tran 2n 71.518u 0 2n", decks[1])
+        self.assertIn("tran 4n 71.518u 0 4n", decks[1])
         self.assertEqual(figs["f_mhz"], 1.0)
 
     def test_expected_clock_sets_the_first_stop(self):
         # 16 periods at 1.0 MHz after 26 us, then the slowest clock if the window outlasts it
         _, decks = self.run_with([self.GOOD], f_min_mhz=1.0)
-        self.assertIn("tran 2n 42.000u 0 2n", decks[0])
+        self.assertIn("tran 4n 42.000u 0 4n", decks[0])
         _, decks = self.run_with([self.GOOD], f_min_mhz=2.0)
-        self.assertIn("tran 2n 34.000u 0 2n", decks[0])
+        self.assertIn("tran 4n 34.000u 0 4n", decks[0])
         _, decks = self.run_with(["Error: measure  tb  when(WHEN) : out of interval\n",
                                   self.GOOD], f_min_mhz=2.0)
-        self.assertIn("tran 2n 71.518u 0 2n", decks[1])
+        self.assertIn("tran 4n 71.518u 0 4n", decks[1])
 
     def test_good_run_is_not_repeated(self):
         _, decks = self.run_with([self.GOOD])
