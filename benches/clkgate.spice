@@ -5,6 +5,8 @@
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4
+* KLU, as benches/tran.py; the largest step stays 2 ns (below)
+.option klu
 * the held enables start low, as at power-up with EN low
 .nodeset v(xt3.xdut.xbuf.gate)=0 v(xt4.xdut.xbuf.gate)=0
 * supplies ramp from 0 in 0.5 us: the operating point is the unpowered circuit
@@ -34,9 +36,11 @@ Ceb  enh2 0 25f
 * the whole IP, EN from a flop of the microcontroller (cases 3 and 4)
 Vdrv vdrv 0 pwl(0 0 0.5u {vdd})
 Voff off 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Vreq req 0 pwl(0 0 20u 0 20.001u {vdd})
+* the flops clear EN at the first CLK edge after 12 us (11 us after EN; start-up takes under
+* 1.5 us), their reset sets it again at 18.25 us, and the run ends 13.7 us after that
+Vreq req 0 pwl(0 0 12u 0 12.001u {vdd})
 * reset edges of 5 ns between the square's edges; coincident or 1 ns edges stalled slow_cold
-Vrst rstb 0 pwl(0 0 0.5u 0 0.505u {vdd} 26.25u {vdd} 26.255u 0 26.45u 0 26.455u {vdd})
+Vrst rstb 0 pwl(0 0 0.5u 0 0.505u {vdd} 18.25u {vdd} 18.255u 0 18.45u 0 18.455u {vdd})
 Xf3  q3 qn3 clk3 req rstb vdrv 0 sg13g2_dfrbp_1
 Xn3  ens3 q3 off vdrv 0 sg13g2_nor2_1
 Xt3  vdd vdrv 0 ens3 clk3 wien_bench code=128
@@ -47,8 +51,9 @@ Xt4  vdd vdrv 0 ens4 clk4 wien_bench code=128
 .control
 set num_threads=1
 save v(vdd) v(in) v(en1) v(en2) v(clk1) v(clk2) v(enh1) v(enh2) i(v1) v(clk3) v(clk4) v(xt3.en) v(xt4.en) v(xt3.xdut.enh) v(xt4.xdut.enh)
-* step at most 2 ns; 5 ns stopped at a comparator edge (timestep too small)
-tran 0.2n 45u 0 2n
+* step at most 2 ns: 5 ns stopped at a comparator edge (timestep too small), and at 4 ns
+* the flops of cases 3 and 4 never cleared EN
+tran 0.2n 32u 0 2n
 let h = vecmax(v(vdd))/2
 * rising CLK edges of one case, counted between two times (sample by sample)
 let tv = time
@@ -121,14 +126,14 @@ foreach k 3 4
   end
   meas tran ten_f when en=h fall=1 td=2u
   meas tran tenh_f when ek=h fall=1 td=2u
-  meas tran ten_r2 when en=h rise=1 td=25u
+  meas tran ten_r2 when en=h rise=1 td=17u
   let te = tenh_f + 2n
   meas tran tlast_f when ck=h fall=last from=0 to=te
   meas tran tlast_r when ck=h rise=last from=0 to=tlast_f
   let tp = tlast_r - 10n
   meas tran tprev_f when ck=h fall=last from=0 to=tp
   meas tran tprev_r when ck=h rise=last from=0 to=tprev_f
-  meas tran tre when ck=hi rise=1 from=ten_r2 to=45u
+  meas tran tre when ck=hi rise=1 from=ten_r2 to=32u
   let last_high_ns = (tlast_f - tlast_r)*1e9
   let prev_high_ns = (tprev_f - tprev_r)*1e9
   let en_fall_in_high_ns = (ten_f - tlast_r)*1e9

@@ -5,6 +5,8 @@
 .include $ROOT/benches/iref_cgm.spice
 .include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4
+* KLU and a 4 ns largest step, as benches/tran.py (reasons there)
+.option klu
 * the held enables start low, as at power-up with EN low
 .nodeset v(xa.xbuf.gate)=0 v(xb.xbuf.gate)=0
 
@@ -44,7 +46,7 @@ XRpu pu xb.sine 0 rhigh w=0.5u l=31u
 set num_threads=1
 save v(vdda) v(ena) v(enb) v(xa.enh) v(xb.enh) v(clka) v(clkb) v(xa.sine) v(xa.vcm) v(xb.sine)
 + v(xb.vcm) v(xa.cmp) v(xb.cmp) vdda#branch vddb#branch vpin#branch
-tran 2n 32u 0 2n
+tran 4n 32u 0 4n
 let h = vecmax(v(vdda))/2
 foreach k 1 2
   if $k = 1

@@ -5,6 +5,8 @@
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* KLU and a 4 ns largest step, as benches/tran.py (reasons there)
+.option klu
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vref vref 0 pwl(0 0 1u {vdd})
 Vdrv vdrv 0 pwl(0 0 1u {vdd})
@@ -21,7 +23,7 @@ Xload vdrv 0 clk wien_clkload
 .control
 set num_threads=1
 save v(clk) vdd#branch vpin#branch
-tran 2n 45u 0 2n
+tran 4n 45u 0 4n
 meas tran ion avg vdd#branch from=15u to=24u
 meas tran ivdd avg vdd#branch from=35u to=45u
 meas tran ipin avg vpin#branch from=35u to=45u

@@ -9,8 +9,10 @@ for t in openroad yosys make; do
     command -v $t >/dev/null || { echo "flow: ERROR $t is not on PATH"; exit 1; }
 done
 export TMPDIR=/tmp
+# four threads: the same routed result and slacks as eight, with a fifth less CPU (the flow
+# shares the machine with the analog benches)
 flowargs=(-f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WIEN_ROOT="$root"
-          WORK_HOME="$out/work" FLOW_VARIANT=base NUM_CORES=8)
+          WORK_HOME="$out/work" FLOW_VARIANT=base NUM_CORES=4)
 if ! make -C "$FLOW_HOME" "${flowargs[@]}" > "$out/flow.log" 2>&1; then
     echo "flow: ERROR the flow stopped; the end of its log:"; tail -20 "$out/flow.log"; exit 1
 fi

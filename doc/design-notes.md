@@ -87,8 +87,10 @@ These notes hold the reasons that are too long for a comment beside a device.
 ## Benches
 
 Every whole-IP deck powers the IP from supplies ramped from 0 in 1 us (0.5 us in clkgate and
-enhold), drives EN and CODE as from the microcontroller's flops through two kit inverters
-(wien_drv, wien_code in the bench fixture) on the microcontroller's supply VDRV, loads CLK
+enhold), drives EN as from the microcontroller's flop through two kit inverters (wien_drv in
+the bench fixture) and each bit of a held CODE through one, the flop's output stage
+(wien_code; a code that steps goes through two, wien_code_step), on the microcontroller's
+supply VDRV, loads CLK
 with two kit inverter inputs (the counter's clock pin and the clock tree's first buffer)
 and 20 fF for about 200 um of wire (wien_clkload), and feeds IBIAS from the benches'
 constant-gm reference (iref_cgm, a beta multiplier with K = 8 and an Rref of the core's
@@ -113,7 +115,10 @@ nets are probed as xNAME.xdut.NET.
 | ota_ibias, startup_ibias | benches ota and startup with a constant 0.5 uA from a kit PMOS mirror into IBIAS | the same figures (a crossing case) |
 
 ngspice's devices are silent in transient, so every start-up starts from the EN kick alone
-and is the deterministic start-up, not one from noise.
+and is the deterministic start-up, not one from noise. The oscillating whole-IP runs (calib,
+trim, codestep, clock, startup, vsens), pdown and enhold use the KLU solver and a largest
+time step of 4 ns; clkgate uses KLU with 2 ns and a first step of 0.2 ns (The trim arms on a
+fixed grid, items 12 and 13).
 
 calib fits the model's table from its runs (benches/measure.py). From codes 0, 2^i and 255,
 w_i = f0 / f(2^i) - 1 = u_i + k u_i^2 for each bit alone, and code 255 (all bits) fixes k.
@@ -278,7 +283,8 @@ From the benches calib, startup, clock, clkgate and logic, at the corners named,
    point is the unpowered circuit, and raises EN at 6 us, after the reference has started.
 3. clkgate stalled at slow_cold ("timestep too small" at the clock buffer's latch node at
    26.0 us) once its supplies ramped. Cause: the flop's reset pulse and the 1 MHz square's
-   edge fell on the same instant. Fix: the reset pulse moved to 26.25 us, between edges.
+   edge fell on the same instant. Fix: the reset pulse moved to 26.25 us, between edges
+   (18.25 us since the bench was shortened: The trim arms on a fixed grid, item 13).
 4. The first rising CLK edge came 0.38 us after EN at tt, before the sine had settled: the
    comparator toggles on the bias and vcm start-up. A "first edge" figure would have passed
    any design. Fix: bench startup takes the first rising edge from which every period lies
@@ -661,3 +667,59 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    library's ("No such file or directory: /tmp/via_stack_code_pre.py"), so one target
    stopped at its layout. Start such targets one after another, or build the layout once
    and then start them; the targets themselves are unchanged.
+12. Bench run time, the fix for item 9. At code 93 tt the clock bench's 43 us took 106 s of
+   one core with Sparse 1.3 and a 2 ns largest step, and 24,153 time points: the step
+   limit, not the error control, set almost every step. The same deck, run by hand from
+   the folder of `signoff sim signoff/wien.toml clock --corner tt --samples 0` with only the
+   solver and the step changed (three or four runs at once on 8 cores, ngspice's analysis
+   time):
+
+   | solver, largest step | CPU | f_mhz | duty_pct | amp_mv | thd_pct |
+   |---|---|---|---|---|---|
+   | Sparse, 2 ns | 106 s | 1.00249 | 49.553 | 336.326 | 17.916 |
+   | Sparse, 4 ns | 78 s | 1.00250 | 49.542 | 336.342 | 17.899 |
+   | Sparse, 5 ns | 64 s | 1.00251 | 49.568 | 336.348 | 17.887 |
+   | Sparse, 6 ns | 67 s | 1.00254 | 49.577 | 336.359 | 17.878 |
+   | Sparse, 10 ns | 73 s | 1.00282 | 49.561 | 336.424 | 17.814 |
+   | KLU, 2 ns | 94 s | 1.00249 | 49.552 | 336.327 | 17.916 |
+   | KLU, 4 ns | 60 s | 1.00250 | 49.540 | 336.342 | 17.900 |
+
+   The oscillating benches now run KLU with 4 ns (benches/tran.py, clock, startup, vsens):
+   f moves by 1e-5 and the duty by 0.01 points, at 43 % less CPU. 5 ns is not taken,
+   because a 5 ns step once stopped whole-IP runs at a comparator edge (wien_comp and
+   wien_clkbuf, item 6). Bench trim at tt with the new settings (`signoff sim
+   signoff/wien.toml trim --corner tt`): f(0) 1.65108 and f(255) 0.599502 MHz, carries
+   0.7131, 0.7157, 0.7165, 0.7116, 0.7088, 0.7168, 0.7210 and 0.7203 %, against 0.714,
+   0.715, 0.718, 0.712, 0.710, 0.718, 0.720 and 0.720 % at 2 ns in the CI run of 416d7dd
+   (printed to three places there); bench startup at fast_hot and slow_cold ran clean
+   (0.617 and 1.407 us).
+13. CI time, second part. `.ci/run` on a fresh clone of 2305a49 (item 12) took 34 min 51 s
+   on 8 cores (spec stage 1754 s, planted faults 304 s). signoff starts the benches in the
+   order of the rows, the locked rows first, eight at a time, so the own rows' whole-IP
+   benches clkgate and enhold started only after the clock bench's 20 mismatch samples,
+   trim, ota and the flow, 13.5 min into the stage, and clkgate's three corners (two IP
+   instances for 45 us, 419 s of one core at tt) ran alone for the last 3 min. Each fix
+   below was run by hand at tt against the CI run's deck:
+   - clkgate on KLU: 378 s, every figure within 0.02 ns. With 4 ns as well, the flops of
+     cases 3 and 4 never cleared EN (EN's fall not found, three CLK pulses counted after
+     the held enable's fall), so clkgate keeps 2 ns. Its whole-IP cases now clear EN after
+     12 us instead of 20 us and end at 32 us instead of 45 us (`signoff sim
+     signoff/wien.toml clkgate --corner tt`): runts 0 in both cases, no pulse after the
+     held enable's fall, the last high phase before the clear 570.25 ns against 569.55 ns.
+   - enhold and pdown on KLU with 4 ns: enhold 57 s against 119 s, enh_fall_us 4.12632
+     against 4.12645, idd_na 5.96496 against 5.96495; pdown's ipd_na 6.0218 against
+     6.0225 nA.
+   - The fixture drives a held code through one kit inverter a bit instead of two: 16 PSP
+     devices fewer in every whole-IP run (234 before). Bench clock at code 93 reads
+     1.0025 MHz and 49.54 % as before.
+   - The flow runs on four threads: the same final netlist, wirelength (29012 um) and
+     slacks as on eight, 669 s of CPU against 841 s (two runs of flow/run.sh by hand).
+   - Tried and not taken: bench vsens measured as bench clock (12 periods after 26 us, a
+     43 us run) read df_pct 1.015 % against 0.961 %: the window moves the figure (vcm is
+     still settling), so vsens keeps its 20 periods after 36 us.
+   - Crossings re-run on the changed benches: clkgate at ff -40 C 1.32 V wcs (`signoff sim
+     benches/crossings.toml clkgate --corner ff_cold`) now runs to its end with runts 0 and
+     no pulse after the held enable's fall in both cases (restart 0.886 us), where the 45 us
+     bench had stopped at 28.1 us (item 8); what stopped that run was not traced. pdown and
+     enhold at ff 85 C 1.08 V bcs read 162.1 and 148.2 nA, as before.
+
