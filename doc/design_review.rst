@@ -104,7 +104,10 @@ reason.
      - medium
      - calib and trim run their codes in parallel (calib's ten table codes at once, so the
        model-moving fault, which runs calib at tt alone, uses the cores); the layout fault
-       aims at lvs; Magic's extraction takes seconds for the three cells.
+       aims at lvs; Magic's extraction takes seconds for the three cells. The whole-IP
+       benches run on KLU, those that oscillate and pdown and enhold with a 4 ns largest
+       step; clkgate's whole-IP cases are shorter; the flow runs on four threads (design
+       notes, The trim arms on a fixed grid, items 12 and 13): 26 min 44 s on 8 cores.
      - .ci/run prints its wall time.
    * - F12
      - 10 pF on vcm missed the 6 us settle budget at slow_cold.

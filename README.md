@@ -17,8 +17,8 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
                                                                 code[7:0] done fail
 ```
 
-Results of `.ci/run` on a fresh clone of 416d7dd (43 min 48 s on 8 cores, with two other
-ngspice runs on the machine throughout).
+Results of `.ci/run` on a fresh clone of d84714d (26 min 44 s on 8 cores, nothing else
+running).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other
@@ -27,18 +27,18 @@ row names is shown (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85
 
 | row | figure | limit | where | state |
 |---|---|---|---|---|
-| main_tt: trimmed frequency at tt | 1.0025 MHz (code 93) | 0.98-1.02 | tt | met, extracted core |
-| f_cal: frequency at the code found | 1.0066 MHz | 0.98-1.02 | slow_cold | met, extracted core |
+| main_tt: trimmed frequency at tt | 1.0067 MHz (code 92) | 0.98-1.02 | tt | met, extracted core |
+| f_cal: frequency at the code found | 1.0067 MHz | 0.98-1.02 | tt | met, extracted core |
 | startup: EN to the first full-swing edge | 1.41 us | <= 20 us | slow_cold | met, extracted core |
 | idd: supply current, IBIAS included | 7.60 uA | <= 12 uA | tt | met, extracted core |
 | duty at the code found | 48.7 % | 40-60 % | slow_cold | met, extracted core |
-| duty_mc: 20 mismatch samples at code 93 | 47.9 % | 40-60 % | tt | met, extracted core |
+| duty_mc: 20 mismatch samples at code 93 | 48.2 % | 40-60 % | tt | met, extracted core |
 | cal_model_f: landing on the model | 1.0056 MHz | 0.988-1.012 | slow_cold | met, model |
 | cal_model_time: reset to done | 4.592 ms | <= 5 ms | all | met, model |
-| model_agree: model against transistors | 0.140 % | <= 0.6 % | fast_hot | met, model and extracted core |
+| model_agree: model against transistors | 0.141 % | <= 0.6 % | fast_hot | met, model and extracted core |
 | trim_top: f at code 0 | 1.6511 MHz | >= 1.65 | tt | met, extracted core |
 | trim_bottom: f at code 255 | 0.5995 MHz | <= 0.60 | tt | met, extracted core |
-| trim_step: largest step | 0.7201 % | <= 0.7 % | tt | **missed** (pending, four recorded attempts on the arms drawn on a fixed grid), extracted core |
+| trim_step: largest step | 0.7203 % | <= 0.7 % | tt | **missed** (pending, four recorded attempts on the arms drawn on a fixed grid), extracted core |
 | ota_gain | 4.42 | >= 3.6 | fast_hot | met, extracted core |
 | loop_gain | 1.380 | >= 1.2 | fast_hot | met, extracted core |
 | core_loop_gain (signoff/core.toml) | 1.380 | >= 1.2 | fast_hot | met, extracted core |
@@ -47,10 +47,10 @@ row names is shown (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85
 | flow_drc: routing violations | 0 | 0 | OpenROAD | met, flow |
 | flow_setup / flow_hold: worst slack, 5 % derate | 93.49 / 0.071 ns | >= 0 | slow, fast | met, flow |
 | thd (stretch) | 17.9 % | <= 5 % | tt | missed, extracted core |
-| vsens (stretch) | 0.963 % | <= 1 % | tt | met, extracted core |
+| vsens (stretch) | 0.960 % | <= 1 % | tt | met, extracted core |
 
 trim_step is screened over every adjacent step: bench trim sweeps all 256 codes in AC and
-runs the four largest other steps again in transient (the largest is 2->3, 0.697 %). Also
+runs the four largest other steps again in transient (the largest is 2->3, 0.698 %). Also
 on signoff/pending: own rows c_out (SINE's capacitance, 38.0 fF at worst against 30) and
 f_bottom_fast_hot (a 5 % reach margin), and the items listed there. The drawn core
 (doc/layout_core.png: the OTA, the resistors and the arms in one common centroid on a fixed

@@ -72,17 +72,17 @@ Extracted core, bench calib unless noted; minimum and maximum over the three cor
 
 | figure | tt (typical) | slow_cold | fast_hot | min | max | limit |
 |---|---|---|---|---|---|---|
-| code found by the calibration (model) | 93 | 7 | 235 | 7 | 235 | 1-254 |
-| frequency at the code found (MHz) | 1.0025 | 1.0066 | 0.9992 | 0.9992 | 1.0066 | 0.98-1.02 |
-| frequency where the model lands (MHz, model) | 1.0012 | 1.0056 | 1.0003 | 1.0003 | 1.0056 | 0.988-1.012 |
+| code found by the calibration (model) | 92 | 7 | 234 | 7 | 234 | 1-254 |
+| frequency at the code found (MHz) | 1.0067 | 1.0066 | 1.0020 | 1.0020 | 1.0067 | 0.98-1.02 |
+| frequency where the model lands (MHz, model) | 1.0055 | 1.0056 | 1.0029 | 1.0029 | 1.0056 | 0.988-1.012 |
 | reset to done (ms, model) | 4.592 | 4.592 | 4.592 | 4.592 | 4.592 | 5 |
-| model against transistors, worst of 3 codes (%) | 0.133 | 0.118 | 0.140 | 0.118 | 0.140 | 0.6 |
+| model against transistors, worst of 3 codes (%) | 0.132 | 0.117 | 0.141 | 0.117 | 0.141 | 0.6 |
 | supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.92 | 4.11 | 12.92 | 12 at tt |
 | duty cycle at the code found (%) | 49.8 | 48.7 | 50.1 | 48.7 | 50.1 | 40-60 |
 | SINE amplitude, peak (mV) | 336 | 316 | 302 | 302 | 336 | - |
 | EN to the first full-swing edge, worst of codes 0, 128, 255 (us, bench startup) | 0.91 | 1.41 | 0.62 | 0.62 | 1.41 | 20 |
-| f at code 0 (MHz) | 1.6508 | 1.0569 | 2.5299 | 1.0569 | 2.5299 | 1.65 at tt |
-| f at code 255 (MHz) | 0.5994 | 0.3764 | 0.9518 | 0.3764 | 0.9518 | 0.60 at tt |
+| f at code 0 (MHz) | 1.6508 | 1.0569 | 2.5294 | 1.0569 | 2.5294 | 1.65 at tt |
+| f at code 255 (MHz) | 0.5994 | 0.3764 | 0.9517 | 0.3764 | 0.9517 | 0.60 at tt |
 | OTA gain, worst of codes 0 and 255 (bench ota) | 4.76 | 4.89 | 4.42 | 4.42 | 4.89 | 3.6 |
 | loop gain, worst of codes 0 and 255 (bench ota) | 1.532 | 1.608 | 1.380 | 1.380 | 1.608 | 1.2 |
 | SINE capacitance (fF, bench cout) | 35.5 | 35.1 | 38.0 | 35.1 | 38.0 | 30 (own row) |
@@ -100,25 +100,25 @@ that the logic found on the model. Only the trimmed error binds (2 %).
 
 | corner | before trim, code 93 (model) | after trim (extracted core) | code |
 |---|---|---|---|
-| tt | +0.12 % | +0.25 % | 93 |
+| tt | +0.12 % | +0.67 % | 92 |
 | slow_cold | -36.67 % | +0.66 % | 7 |
-| fast_hot | +56.65 % | -0.08 % | 235 |
+| fast_hot | +56.64 % | +0.20 % | 234 |
 | tt, 5 mismatch samples (make mismatch) | -1.22 to -0.05 % | +0.13 to +0.50 % | 90-92 |
 
-Under mismatch the code found moves by up to three steps, and the trimmed frequency stays
-within +0.13 to +0.50 % (bench calib with 5 fixed-seed samples of the transistors, the
+Under mismatch the code found moves by up to three steps from the 93 that the nominal run
+of the same commit found, and the trimmed frequency stays within +0.13 to +0.50 % (bench calib with 5 fixed-seed samples of the transistors, the
 resistors and the capacitors at tt, extracted core, `make mismatch`; the error before trim
 is the sample's own model at code 93).
 
 ## Temperature drift
 
-The trim is set at reset and holds until the next one. At the code found at 27 C (93), tt
-process and 1.2 V, the frequency drifts with the rhigh resistors' temperature coefficient
+The trim is set at reset and holds until the next one. At the reset code 93, the tt 1.000 MHz
+code (the CI run's calibration found 92, one step up), tt process and 1.2 V, the frequency drifts with the rhigh resistors' temperature coefficient
 (bench clock at -40, 27 and 85 C, extracted core, `make drift`):
 
 | temperature | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| frequency (MHz) | 0.8356 | 1.0025 | 1.1481 |
+| frequency (MHz) | 0.8356 | 1.0025 | 1.1480 |
 | against 27 C | -16.7 % | 0 | +14.5 % |
 
 An application that needs 2 % over temperature must run the calibration again when the die
@@ -137,17 +137,17 @@ at fast_hot leakage reaches 179 nA (166 nA with the first drawn arms).
 ## Trim range and step
 
 At tt (bench trim, extracted core) code 0 gives 1.6511 MHz and code 255 0.5995 MHz. The
-largest step between adjacent codes lies at the carries; it is 0.7201 % at the carry
-63->64, over the 0.7 % of the specification.
+largest step between adjacent codes lies at the carries; it is 0.7203 % at the carry
+127->128, over the 0.7 % of the specification.
 
 | carry | 0->1 | 1->2 | 3->4 | 7->8 | 15->16 | 31->32 | 63->64 | 127->128 |
 |---|---|---|---|---|---|---|---|---|
-| step (%) | 0.714 | 0.715 | 0.718 | 0.712 | 0.710 | 0.718 | 0.720 | 0.720 |
+| step (%) | 0.7143 | 0.7139 | 0.7165 | 0.7110 | 0.7094 | 0.7176 | 0.7201 | 0.7203 |
 
 Every adjacent step was screened by the zero-phase frequency of the cut loop at all 256
 codes (AC, extracted core, in bench trim). Its largest step is 0.717 % at code 1 (1->2);
-the largest steps that are not carries, run again in transient, are 2->3 (0.697 %), 5->6
-(0.682 %), 9->10 (0.675 %) and 13->14 (0.646 %). The AC figures differ from the transient
+the largest steps that are not carries, run again in transient, are 2->3 (0.698 %), 5->6
+(0.681 %), 9->10 (0.674 %) and 13->14 (0.647 %). The AC figures differ from the transient
 by up to 0.03 points, so they only choose which steps the transient reads.
 
 Under mismatch of the arms' capacitors and switches and of the rest of the core (20
@@ -170,10 +170,10 @@ window that the nominal tuning aims at.
 
 ## Other figures at tt
 
-- Duty cycle at code 93 under mismatch, 20 samples: 47.9 to 50.7 % (bench clock, extracted core).
+- Duty cycle at code 93 under mismatch, 20 samples: 48.2 to 50.3 % (bench clock, extracted core).
 - Loop gain at fast_hot under mismatch, 20 samples: 1.318 to 1.430 (bench ota, extracted core).
 - THD at SINE: 17.9 % (bench clock, extracted core; the stretch goal is 5 %).
-- Frequency change at code 93 from 1.08 to 1.32 V: 0.963 % (bench vsens, extracted core; the stretch goal is 1 %).
+- Frequency change at code 93 from 1.08 to 1.32 V: 0.960 % (bench vsens, extracted core; the stretch goal is 1 %).
 - Current 15-22 us after EN falls with the oscillator stalled: 5.96 nA (bench enhold).
 - Calibration logic after the kit's stock OpenROAD flow: no routing violation, worst setup slack 93.49 ns and hold slack 0.071 ns at the slow and fast corners with a 5 % derate (bench flow).
 
@@ -189,9 +189,9 @@ window that the nominal tuning aims at.
 
 ## Known limits
 
-- The largest trim step at tt is 0.7201 % at the carry 63->64, over 0.7 % (four recorded
+- The largest trim step at tt is 0.7203 % at the carry 127->128, over 0.7 % (four recorded
   attempts on the arms drawn on a fixed grid, see the attempts notes for trim_step). The
-  5 % reach margin below the corners is not met at fast_hot (f(255) 0.9518 MHz); the one
+  5 % reach margin below the corners is not met at fast_hot (f(255) 0.9517 MHz); the one
   above them is (f(0) 1.0569 MHz at slow_cold).
 - SINE's capacitance is over the 30 fF budget; the arms are tuned with it in place.
 - THD at SINE is high, because the tail current limits the amplitude hard.
@@ -203,13 +203,18 @@ window that the nominal tuning aims at.
 
 ## Source of the figures
 
-- CI run: `.ci/run` on a fresh clone of 416d7dd (43 min 48 s on 8 cores), which runs `signoff run`
+- CI run: `.ci/run` on a fresh clone of d84714d (26 min 44 s on 8 cores), which runs `signoff run`
   on signoff/wien.toml and signoff/core.toml. Every table above that names bench calib,
   startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt comes from it, with
-  the core extracted from layout/core.py's layout, and so do the model tables. The plots
-  are typed out by doc/plots.py from a `make signoff` run of the same circuit, whose
-  figures equal the CI run's.
-- `make mismatch` and `make armsmatch` on 89cd363, and `make drift` on fde468c, the circuit
-  of the CI run (fde468c runs bench clock to 43 us instead of 41 us, with the same window).
+  the core extracted from layout/core.py's layout, and so do the model tables and the
+  plots (doc/plots.py on that run's folder).
+- `make drift` on d84714d.
+- `make mismatch` and `make armsmatch` on 89cd363, the circuit of the CI run. Since then
+  the whole-IP benches run on KLU with a 4 ns largest step and the fixture drives a held
+  code through one inverter a bit (design notes, The trim arms on a fixed grid, items 12
+  and 13); make mismatch was not run again, so its samples are those of 89cd363 (a sample's
+  draws follow the netlist's device order, which the fixture change moved). make armsmatch
+  runs the ota bench's deck, which neither change touches.
 - Power-down at slow_cold and fast_hot: `signoff sim signoff/wien.toml pdown --corner
-  slow_cold,fast_hot` on 89cd363.
+  slow_cold,fast_hot` on 89cd363, with Sparse 1.3 and a 2 ns step; at tt that change moved
+  the figure from 6.0225 nA (CI run of 2305a49) to 6.0217 nA.

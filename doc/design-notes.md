@@ -653,9 +653,11 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    pair and inverter a half bit), and bench trim adds the AC sweep (4.5 CPU-min) and up to
    eight more transients. CI is over its 30 min aim. The way back is fewer devices in the
    arms (one switch a bit and arm, the halves joined on TopMetal1) and smaller X sheets;
-   neither is done yet.
-10. Code steps (F10, `make codestep`) on these arms. Count over the 16 reference periods
-   after one settle period against the static count at the new code: slow_cold 0.111
+   neither is done. CI came back under its aim through the benches instead (items 12 and
+   13).
+10. Code steps (F10, `make codestep`) on these arms, run before items 12 and 13 (Sparse 1.3,
+   2 ns). Count over the 16 reference periods after one settle period against the static
+   count at the new code: slow_cold 0.111
    (127 -> 128), 0.111 (0 -> 128), 0.899 (128 -> 64); fast_hot 0.174, 0.174, 0.806. Row
    codestep_count (at most 1) is met at both, with less margin than on the first arms
    (0.628 and 0.335 at worst). Read by phase, the error is 0.04 cycles at slow_cold and
@@ -722,4 +724,17 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
      no pulse after the held enable's fall in both cases (restart 0.886 us), where the 45 us
      bench had stopped at 28.1 us (item 8); what stopped that run was not traced. pdown and
      enhold at ff 85 C 1.08 V bcs read 162.1 and 148.2 nA, as before.
+   - Result: `.ci/run` on a fresh clone of d84714d took 26 min 44 s on 8 cores with
+     nothing else running (spec stage 1312 s, planted faults 270 s); the stage ended with
+     clkgate at fast_hot, the flow and trim within 25 s of each other.
+   - What moved with these changes. calib at tt finds code 92 (1.0067 MHz on transistors)
+     where the runs at 2 ns found 93 (1.0025 MHz), and 234 at fast_hot for 235: the
+     model's f(93) is 1.0012 MHz in both, 488.9 cycles in 16 reference periods, so whether
+     a window counts 488 or 489 there, and bit 0 is kept, turns on the fifth digit of the
+     table and on the model clock's phase. Both codes meet every row. The 20 mismatch
+     samples of bench clock drew anew, because a sample's draws follow the netlist's
+     device order and the fixture has 16 devices fewer: duty_mc reads 48.16 to 50.32 %
+     (47.88 to 50.69 % before). Bench trim's carries moved by up to 0.002 points against
+     the run of item 12 (the time steps follow the whole netlist): step_pct 0.7203 % at
+     127->128.
 

@@ -89,6 +89,10 @@ where the fit asked for 0.004, because aspect changes move the fringe of the MIM
 their TopMetal1 covers by more than the 0.04 fF/um that the fit assumes.
 
 Best figure: attempt 3, 0.7201 % at 63->64 with f(0) 1.6511 and f(255) 0.5995 MHz.
+The same arms, with the benches on KLU and a 4 ns largest step (design notes, The trim arms
+on a fixed grid, items 12 and 13), read 0.7203 % at 127->128 in the CI run of d84714d, with
+f(0) 1.6511 and f(255) 0.5995 MHz; between runs whose netlists differ only outside the arms
+the carries move by up to 0.002 points, the bench's own scatter at this level.
 
 Mismatch spreads the carries further than the window. In 20 fixed-seed samples of the AC
 sweep at tt (`make armsmatch`) the largest step reads 0.709 to 0.790 % against 0.717 %
