@@ -88,9 +88,9 @@ These notes hold the reasons that are too long for a comment beside a device.
 
 Every whole-IP deck powers the IP from supplies ramped from 0 in 1 us (0.5 us in clkgate and
 enhold), drives EN as from the microcontroller's flop through two kit inverters (wien_drv in
-the bench fixture) and each bit of a held CODE through one, the flop's output stage
-(wien_code; a code that steps goes through two, wien_code_step), on the microcontroller's
-supply VDRV, loads CLK
+the bench fixture) and each bit of CODE through one, the flop's output stage (wien_code, and
+wien_code_step for a code that steps, which hold the same devices in the same order), on
+the microcontroller's supply VDRV, loads CLK
 with two kit inverter inputs (the counter's clock pin and the clock tree's first buffer)
 and 20 fF for about 200 um of wire (wien_clkload), and feeds IBIAS from the benches'
 constant-gm reference (iref_cgm, a beta multiplier with K = 8 and an Rref of the core's
@@ -712,7 +712,7 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
      against 4.12645, idd_na 5.96496 against 5.96495; pdown's ipd_na 6.0218 against
      6.0225 nA.
    - The fixture drives a held code through one kit inverter a bit instead of two: 16 PSP
-     devices fewer in every whole-IP run (234 before). Bench clock at code 93 reads
+     devices fewer in every whole-IP run (234 before); the stepped code followed (item 14). Bench clock at code 93 reads
      1.0025 MHz and 49.54 % as before.
    - The flow runs on four threads: the same final netlist, wirelength (29012 um) and
      slacks as on eight, 669 s of CPU against 841 s (two runs of flow/run.sh by hand).
@@ -737,4 +737,26 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
      (47.88 to 50.69 % before). Bench trim's carries moved by up to 0.002 points against
      the run of item 12 (the time steps follow the whole netlist): step_pct 0.7203 % at
      127->128.
+14. `make mismatch` after item 13 stopped at its second sample ("calib: ERROR bit 0 does not
+   lower the frequency (w0 = -0.00808)"): code 0 read 1.6313 MHz and code 1 1.6446 MHz,
+   and in every sample code 0's supply current differed from code 1's by 2-4 % where the
+   nominal run reads 7.665 against 7.669 uA. Cause: a mismatch sample draws its numbers in
+   the netlist's device order, and item 13 gave the held code one inverter a bit but left
+   the stepped code two, so calib's code-0 run (the stepped one) drew other numbers for the
+   IP than its held runs: two different circuits in one table. Fix: the stepped code goes
+   through one inverter a bit too, and a unit test (tests/test_fixture.py) holds both
+   fixtures to the same device sequence and each bit's source to its complement. The CI run
+   of d84714d has no mismatch sample in calib, and bench clock's samples use the held code
+   alone, so its figures are not touched by the fault; its nominal stepped runs had the
+   two-inverter edge.
+15. calib's settling fit at slow_cold on the 4 ns step. There the step's own slow part is
+   under 3 ppm (item 13 of Whole oscillator, model and calibration logic), and the fit of
+   the stepped run against the held one reads the runs' noise: at 2 ns it ran to the upper
+   bound of its search (tau 138 us, g -1.6e-5, settle_resolved 0), in the CI run of d84714d
+   to the lower one (tau 1.0 us, g -0.0174, settle_resolved 0), and with the one-inverter
+   stepped code of item 14 it stops inside the search (tau 1.52 us, g -0.0026), so
+   settle_resolved reads 1 although nothing is resolved: the flag only says that tau is not
+   at a bound. Either way the count error that the fit leaves over a window is under 1e-11
+   cycles (settle_cycles), and the search on the model finds code 7 with every fit. At tt
+   and fast_hot the fit is as at 2 ns (tau 26.5 and 16.5 us, g 5.9e-5 and 2.2e-4).
 
