@@ -103,10 +103,10 @@ that the logic found on the model. Only the trimmed error binds (2 %).
 | tt | +0.12 % | +0.67 % | 92 |
 | slow_cold | -36.67 % | +0.66 % | 7 |
 | fast_hot | +56.64 % | +0.20 % | 234 |
-| tt, 5 mismatch samples (make mismatch) | -1.22 to -0.05 % | +0.13 to +0.50 % | 90-92 |
+| tt, 5 mismatch samples (make mismatch) | -1.19 to +0.52 % | +0.22 to +0.58 % | 89-94 |
 
-Under mismatch the code found moves by up to three steps from the 93 that the nominal run
-of the same commit found, and the trimmed frequency stays within +0.13 to +0.50 % (bench calib with 5 fixed-seed samples of the transistors, the
+Under mismatch the code found moves by up to three steps from the 92 that the nominal run
+found, and the trimmed frequency stays within +0.22 to +0.58 % (bench calib with 5 fixed-seed samples of the transistors, the
 resistors and the capacitors at tt, extracted core, `make mismatch`; the error before trim
 is the sample's own model at code 93).
 
@@ -209,12 +209,9 @@ window that the nominal tuning aims at.
   the core extracted from layout/core.py's layout, and so do the model tables and the
   plots (doc/plots.py on that run's folder).
 - `make drift` on d84714d.
-- `make mismatch` and `make armsmatch` on 89cd363, the circuit of the CI run. Since then
-  the whole-IP benches run on KLU with a 4 ns largest step and the fixture drives a held
-  code through one inverter a bit (design notes, The trim arms on a fixed grid, items 12
-  and 13); make mismatch was not run again, so its samples are those of 89cd363 (a sample's
-  draws follow the netlist's device order, which the fixture change moved). make armsmatch
-  runs the ota bench's deck, which neither change touches.
+- `make mismatch` on 0dc0bb9, and `make armsmatch` on 89cd363, the circuit of the CI run;
+  make armsmatch runs the ota bench's deck, which the later bench changes (design notes,
+  The trim arms on a fixed grid, items 12 to 14) do not touch.
 - Power-down at slow_cold and fast_hot: `signoff sim signoff/wien.toml pdown --corner
   slow_cold,fast_hot` on 89cd363, with Sparse 1.3 and a 2 ns step; at tt that change moved
   the figure from 6.0225 nA (CI run of 2305a49) to 6.0217 nA.
