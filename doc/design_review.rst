@@ -107,7 +107,9 @@ reason.
        aims at lvs; Magic's extraction takes seconds for the three cells. The whole-IP
        benches run on KLU, those that oscillate and pdown and enhold with a 4 ns largest
        step; clkgate's whole-IP cases are shorter; the flow runs on four threads (design
-       notes, The trim arms on a fixed grid, items 12 and 13): 26 min 44 s on 8 cores.
+       notes, The trim arms on a fixed grid, items 12 and 13): 26 min 44 s and 32 min 31 s
+       on 8 cores in two runs of nearly the same work (the host's speed; CI time on the
+       pending list).
      - .ci/run prints its wall time.
    * - F12
      - 10 pF on vcm missed the 6 us settle budget at slow_cold.

@@ -76,7 +76,7 @@ Extracted core, bench calib unless noted; minimum and maximum over the three cor
 | frequency at the code found (MHz) | 1.0067 | 1.0066 | 1.0020 | 1.0020 | 1.0067 | 0.98-1.02 |
 | frequency where the model lands (MHz, model) | 1.0055 | 1.0056 | 1.0029 | 1.0029 | 1.0056 | 0.988-1.012 |
 | reset to done (ms, model) | 4.592 | 4.592 | 4.592 | 4.592 | 4.592 | 5 |
-| model against transistors, worst of 3 codes (%) | 0.132 | 0.117 | 0.141 | 0.117 | 0.141 | 0.6 |
+| model against transistors, worst of 3 codes (%) | 0.132 | 0.118 | 0.141 | 0.118 | 0.141 | 0.6 |
 | supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.92 | 4.11 | 12.92 | 12 at tt |
 | duty cycle at the code found (%) | 49.8 | 48.7 | 50.1 | 48.7 | 50.1 | 40-60 |
 | SINE amplitude, peak (mV) | 336 | 316 | 302 | 302 | 336 | - |
@@ -203,12 +203,12 @@ window that the nominal tuning aims at.
 
 ## Source of the figures
 
-- CI run: `.ci/run` on a fresh clone of d84714d (26 min 44 s on 8 cores), which runs `signoff run`
+- CI run: `.ci/run` on a fresh clone of 43927ec (32 min 31 s on 8 cores), which runs `signoff run`
   on signoff/wien.toml and signoff/core.toml. Every table above that names bench calib,
   startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt comes from it, with
   the core extracted from layout/core.py's layout, and so do the model tables and the
   plots (doc/plots.py on that run's folder).
-- `make drift` on d84714d.
+- `make drift` on d84714d, whose bench clock equals 43927ec's.
 - `make mismatch` on 0dc0bb9, and `make armsmatch` on 89cd363, the circuit of the CI run;
   make armsmatch runs the ota bench's deck, which the later bench changes (design notes,
   The trim arms on a fixed grid, items 12 to 14) do not touch.

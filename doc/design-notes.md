@@ -663,7 +663,12 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    (0.628 and 0.335 at worst). Read by phase, the error is 0.04 cycles at slow_cold and
    0.31-0.37 cycles at fast_hot, so most of each count error is the window's quantisation.
    The fitted settling time constants are 55-63 us at slow_cold and 15.5 us at fast_hot
-   (46-89 us and 15 us on the first arms).
+   (46-89 us and 15 us on the first arms). Run again on 0dc0bb9 (KLU, 4 ns, the code
+   through one inverter a bit; `signoff sim benches/codestep.toml codestep` at each corner,
+   as make codestep with three runs at once): slow_cold 0.109, 0.109, 0.896, fast_hot
+   0.208, 0.208, 0.879, all met; by phase 0.01-0.04 and 0.30-0.36 cycles. The time
+   constants read 15.2-16.1 us at fast_hot and 1.4-1.8 us at slow_cold, where the slow part
+   is under 3 ppm and the fit reads noise (item 15).
 11. Make targets started together each run `make layout` first, and two KLayout runs that
    load the kit's PCell library at the same moment collide on a temporary file of the
    library's ("No such file or directory: /tmp/via_stack_code_pre.py"), so one target
@@ -759,4 +764,13 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    at a bound. Either way the count error that the fit leaves over a window is under 1e-11
    cycles (settle_cycles), and the search on the model finds code 7 with every fit. At tt
    and fast_hot the fit is as at 2 ns (tau 26.5 and 16.5 us, g 5.9e-5 and 2.2e-4).
+16. CI time on 43927ec (items 14 and 15 in place): `.ci/run` on a fresh clone took
+   32 min 31 s on 8 cores with nothing else running (spec stage 1626 s, planted faults
+   296 s), against 26 min 44 s on d84714d, whose work differs only in the stepped code's
+   inverters (16 devices fewer in calib's stepped runs). Every job took 20-25 % longer:
+   calib at tt 727 s against 563 s, a clock mismatch sample 430 s against 320 s, the first
+   wave 13.5 min against 10.8 min. The host's speed, which no command here shows, decides
+   whether the 30 min aim is met; about 15 % less CPU in the spec stage would meet it in
+   both runs. The figures of the two runs agree but for model_agree at slow_cold (0.1176
+   against 0.1172 %) and the settling fit at slow_cold (item 15).
 
