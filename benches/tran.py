@@ -42,7 +42,7 @@ def includes(header, netlist):
 .include {ROOT}/benches/fixture.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* KLU: the same figures as Sparse 1.3 to 1e-6, and a third less CPU
+* KLU: Sparse 1.3's figures within 1e-5, at a tenth to a quarter less CPU
 .option klu
 """
 

@@ -18,8 +18,8 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
 ```
 
 Results of `.ci/run` on a fresh clone of 43927ec (32 min 31 s on 8 cores, nothing else
-running; nearly the same work took 26 min 44 s on d84714d, on a faster spell of the host,
-see signoff/pending).
+running; nearly the same work took 26 min 44 s on d84714d, every job being 20-25 % faster
+there, see signoff/pending).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other
