@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import slots  # noqa: E402
 import tran  # noqa: E402
 
 ROOT = os.getcwd()
@@ -147,7 +148,8 @@ def run_chunk(index, codes, outdir):
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
         f.write(deck(codes, header, netlist))
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    with slots.slot():
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, "run.log"), "w") as f:
         f.write(log)

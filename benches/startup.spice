@@ -20,11 +20,19 @@ Xb vdd vdrv 0 en_s clk wien_bench code={code}
 set num_threads=1
 save v(clk) v(xb.en) v(vdd)
 set wr_singlescale
-foreach c 0 128 255
-  alterparam code=$c
-  reset
-  tran 4n 42u 0 4n
-  wrdata start_c$c v(clk) v(xb.en) v(vdd)
-end
+* each run stops 12 periods of its code's slowest clock (slow_cold: 1.06, 0.56 and 0.38 MHz)
+* after EN and a 2 us start-up: the post-processor needs 10 rising edges, the last 8 regular
+alterparam code=0
+reset
+tran 4n 20u 0 4n
+wrdata start_c0 v(clk) v(xb.en) v(vdd)
+alterparam code=128
+reset
+tran 4n 30u 0 4n
+wrdata start_c128 v(clk) v(xb.en) v(vdd)
+alterparam code=255
+reset
+tran 4n 40u 0 4n
+wrdata start_c255 v(clk) v(xb.en) v(vdd)
 .endc
 .end

@@ -3,6 +3,7 @@ import os
 import subprocess
 
 import measure
+import slots
 
 ROOT = os.getcwd()
 FIGS = ["f_mhz", "idd_ua", "duty_pct", "amp_mv", "t_su_us"]
@@ -11,11 +12,13 @@ T_EN_US = 6.0        # EN rises, once the bias reference has started
 # points against 2 ns, at 26 % less CPU; 6 ns moved f by 5e-5, and 5 ns once stopped a
 # whole-IP run at a comparator edge (design notes).
 T_MAX_NS = 4
+SPARE_PERIODS = 2    # a window may open a period late, and one period more is spare (stop_us)
 
 # SLOWEST CODE-0 FREQUENCY A RUN MAY SEE, MHz
-# About 6 % under calib's f(0) at each corner (1.651, 1.046 and 2.566 MHz), so a run stops
-# soon after its window; any other corner takes the slowest.
-F0_FLOOR_MHZ = {"tt": 1.55, "slow_cold": 0.98, "fast_hot": 2.40}
+# About 3 % under calib's f(0) at each corner (1.651, 1.057 and 2.529 MHz), so a run stops
+# soon after its window; a run whose clock is slower still ends its window after the stop
+# and runs again (run_code). Any other corner takes the slowest.
+F0_FLOOR_MHZ = {"tt": 1.60, "slow_cold": 1.025, "fast_hot": 2.45}
 F0_FLOOR_OTHER_MHZ = 0.97
 # slowest clock of any code at any corner, for a run whose window outlasted its first stop
 F_SLOWEST_MHZ = F0_FLOOR_OTHER_MHZ / (1.0 + 0.0069 * 255)
@@ -47,19 +50,27 @@ def includes(header, netlist):
 """
 
 
+def stop_us(code, settle_us, periods, f0_min_mhz, t_stop_us=None, f_min_mhz=None):
+    """Stop time of a run at code (us): the window's end at the slowest clock expected, or
+    t_stop_us where that is later."""
+    # longest period expected at this code; the window opens at the first rising edge after
+    # settle_us, up to a period late, and one period more is spare
+    if f_min_mhz is None:
+        f_min_mhz = f0_min_mhz / (1.0 + 0.0069 * code)
+    t_us = settle_us + (periods + SPARE_PERIODS) / f_min_mhz
+    if t_stop_us is not None:
+        if t_stop_us < t_us:
+            raise measure.MeasureError(f"stop at {t_stop_us} us cuts the window at code {code}")
+        t_us = t_stop_us
+    return t_us
+
+
 def deck(code, vdd, header, netlist, settle_us, periods, step=None, t_stop_us=None,
          edges=False, f0_min_mhz=F0_FLOOR_OTHER_MHZ, f_min_mhz=None):
     """The fixture at one code, measured over periods cycles from settle_us. step = (code_to,
     t_step_us) moves the code after that window, t_stop_us runs longer than the window
     needs, and edges writes CLK to clk.txt."""
-    # longest period expected at this code, with four periods to spare
-    if f_min_mhz is None:
-        f_min_mhz = f0_min_mhz / (1.0 + 0.0069 * code)
-    tstop_us = settle_us + (periods + 4) / f_min_mhz
-    if t_stop_us is not None:
-        if t_stop_us < tstop_us:
-            raise measure.MeasureError(f"stop at {t_stop_us} us cuts the window at code {code}")
-        tstop_us = t_stop_us
+    tstop_us = stop_us(code, settle_us, periods, f0_min_mhz, t_stop_us, f_min_mhz)
     half = vdd / 2.0
     if step is None:
         bench, what = f"wien_bench code={code}", f"code {code}"
@@ -123,7 +134,9 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
         with open(os.path.join(d, "run.sp"), "w") as f:
             f.write(deck(code, vdd, header, netlist, settle_us, periods, step, t_stop_us, edges,
                          f0_floor(corner), f_min))
-        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+        with slots.slot():
+            p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True,
+                               text=True)
         log = p.stdout + p.stderr
         with open(os.path.join(d, "run.log"), "w") as f:
             f.write(log)
@@ -152,9 +165,17 @@ def run_many(codes, vdd, outdir, settle_us, periods, workers, options=None):
     """run_code at every code, workers at once; options maps a code to run_code's keyword
     arguments (step, t_stop_us, edges, f_min_mhz)."""
     options = options or {}
+    floor = f0_floor(os.environ.get("SIGNOFF_CORNER", ""))
+
+    def length(c):
+        o = options.get(c, {})
+        return stop_us(c, settle_us, periods, floor, o.get("t_stop_us"), o.get("f_min_mhz"))
+
+    # the longest runs first, so that fewer workers than runs end as soon as the longest
+    order = sorted(codes, key=lambda c: (-length(c), c))
     with cf.ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {c: ex.submit(run_code, c, vdd, outdir, settle_us, periods, **options.get(c, {}))
-                for c in codes}
+                for c in order}
         return {c: futs[c].result() for c in codes}
 
 
@@ -206,7 +227,8 @@ def run_step(code_a, code_b, vdd, outdir, t_step_us, t_stop_us):
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
         f.write(step_deck(code_a, code_b, vdd, header, netlist, t_step_us, t_stop_us))
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    with slots.slot():
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(d, "run.log"), "w") as f:
         f.write(log)

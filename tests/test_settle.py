@@ -193,6 +193,7 @@ class StepRunDeck(unittest.TestCase):
                       text)
         self.assertIn("tran 4n 106.000u 0 4n", text)
         self.assertIn("\n.option klu\n", text)
+        self.assertIn("\n.option method=gear reltol=1e-4\n", text)
         self.assertIn("wrdata clk.txt v(clk)", text)
 
     def test_held_is_unchanged(self):
@@ -211,24 +212,20 @@ class StepRunDeck(unittest.TestCase):
                 tran.run_code(0, 1.2, "/nonexistent", 26.0, 16, edges=True)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class StopTime(unittest.TestCase):
     def deck(self, code, f0):
         with mock.patch.dict(os.environ, {"PDK_ROOT": "/pdk"}):
             return tran.deck(code, 1.2, "h.spice", "n.spice", 26.0, 12, f0_min_mhz=f0)
 
     def test_known(self):
-        # 16 periods at 1.55 MHz / (1 + 0.0069 x 255) after 26 us
-        self.assertIn("tran 4n 54.485u 0 4n", self.deck(255, 1.55))
-        self.assertIn("tran 4n 36.323u 0 4n", self.deck(0, 1.55))
+        # 12 periods and 2 spare at 1.55 MHz / (1 + 0.0069 x 255) after 26 us
+        self.assertIn("tran 4n 50.925u 0 4n", self.deck(255, 1.55))
+        self.assertIn("tran 4n 35.032u 0 4n", self.deck(0, 1.55))
 
     def test_corners(self):
-        self.assertEqual(tran.f0_floor("tt"), 1.55)
-        self.assertEqual(tran.f0_floor("fast_hot"), 2.40)
-        self.assertLess(tran.f0_floor("slow_cold"), 1.046)
+        self.assertEqual(tran.f0_floor("tt"), 1.60)
+        self.assertEqual(tran.f0_floor("fast_hot"), 2.45)
+        self.assertLess(tran.f0_floor("slow_cold"), 1.057)
         # a corner with no entry takes the slowest floor
         self.assertLessEqual(tran.f0_floor("ss_hot"), min(tran.F0_FLOOR_MHZ.values()))
 
@@ -255,20 +252,21 @@ class Rerun(unittest.TestCase):
         figs, decks = self.run_with(["Error: measure  tb  when(WHEN) : out of interval\n",
                                      self.GOOD])
         self.assertEqual(len(decks), 2)
-        self.assertIn("tran 4n 36.394u 0 4n", decks[0])
-        # 16 periods at the slowest clock, 0.97 MHz / (1 + 0.0069 x 255)
-        self.assertIn("tran 4n 71.518u 0 4n", decks[1])
+        # 14 periods at tt's floor, 1.60 MHz / (1 + 0.0069)
+        self.assertIn("tran 4n 34.810u 0 4n", decks[0])
+        # 14 periods at the slowest clock, 0.97 MHz / (1 + 0.0069 x 255)
+        self.assertIn("tran 4n 65.828u 0 4n", decks[1])
         self.assertEqual(figs["f_mhz"], 1.0)
 
     def test_expected_clock_sets_the_first_stop(self):
-        # 16 periods at 1.0 MHz after 26 us, then the slowest clock if the window outlasts it
+        # 14 periods at 1.0 MHz after 26 us, then the slowest clock if the window outlasts it
         _, decks = self.run_with([self.GOOD], f_min_mhz=1.0)
-        self.assertIn("tran 4n 42.000u 0 4n", decks[0])
+        self.assertIn("tran 4n 40.000u 0 4n", decks[0])
         _, decks = self.run_with([self.GOOD], f_min_mhz=2.0)
-        self.assertIn("tran 4n 34.000u 0 4n", decks[0])
+        self.assertIn("tran 4n 33.000u 0 4n", decks[0])
         _, decks = self.run_with(["Error: measure  tb  when(WHEN) : out of interval\n",
                                   self.GOOD], f_min_mhz=2.0)
-        self.assertIn("tran 4n 71.518u 0 4n", decks[1])
+        self.assertIn("tran 4n 65.828u 0 4n", decks[1])
 
     def test_good_run_is_not_repeated(self):
         _, decks = self.run_with([self.GOOD])
@@ -278,3 +276,45 @@ class Rerun(unittest.TestCase):
         bad = "Error: measure  tb  when(WHEN) : out of interval\n"
         with self.assertRaises(MeasureError):
             self.run_with([bad, bad])
+
+class RunOrder(unittest.TestCase):
+    def order(self, codes, options, corner="tt"):
+        seen = []
+
+        def fake(code, *args, **kw):
+            seen.append(code)
+            return {"code": code}
+
+        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": corner}), \
+                mock.patch.object(tran, "run_code", side_effect=fake):
+            got = tran.run_many(codes, 1.2, "/nonexistent", 26.0, 12, 1, options)
+        self.assertEqual(list(got), list(codes))          # results keyed as asked
+        self.assertEqual([got[c]["code"] for c in codes], list(codes))
+        return seen
+
+    def test_longest_first(self):
+        # the held code 128 and the stepped code 0 stop at 88 us, code 255 next (50.2 us at
+        # tt), then the codes by falling frequency
+        opts = {0: {"t_stop_us": 88.0}, 128: {"t_stop_us": 88.0}}
+        self.assertEqual(self.order([0, 1, 2, 128, 255], opts), [0, 128, 255, 2, 1])
+        self.assertEqual(self.order([255, 128, 2, 1, 0], opts), [0, 128, 255, 2, 1])
+
+    def test_expected_clock_orders(self):
+        # a check run's stop follows its expected clock, not its code
+        opts = {5: {"f_min_mhz": 2.0}, 200: {"f_min_mhz": 0.5}, 90: {"f_min_mhz": 1.0}}
+        self.assertEqual(self.order([5, 90, 200], opts), [200, 90, 5])
+        opts = {5: {"f_min_mhz": 0.5}, 200: {"f_min_mhz": 2.0}, 90: {"f_min_mhz": 1.0}}
+        self.assertEqual(self.order([5, 90, 200], opts), [5, 90, 200])
+
+    def test_stop_inside_a_window_fails_before_any_run(self):
+        with self.assertRaises(MeasureError):
+            self.order([0, 255], {255: {"t_stop_us": 40.0}})
+
+    def test_stop_us(self):
+        self.assertAlmostEqual(tran.stop_us(0, 26.0, 12, 1.4), 26.0 + 14 / 1.4)
+        self.assertEqual(tran.stop_us(0, 26.0, 12, 1.4, t_stop_us=88.0), 88.0)
+        self.assertAlmostEqual(tran.stop_us(7, 26.0, 12, 1.4, f_min_mhz=0.7), 46.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
