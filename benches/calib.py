@@ -11,11 +11,9 @@ ROOT = os.getcwd()
 N_PER = 12           # periods averaged
 T_SETTLE_US = 26.0   # enable at 6 us plus the 20 us start-up budget (start-up is under 1.3 us)
 CHECK_STOP = 0.97    # a check run stops 3 % slow of the model's clock, which agrees within 0.6 %
-# Six runs at once, one ngspice thread each, the longest first: the two 88 us runs and four
-# of the others, which the rest follow, so the table ends with the 88 us runs as with ten
-# workers, and calib at three corners beside the other benches loads a machine less
-# (24 runs at once on 8 cores took 22 % more CPU a run than 8; design notes).
-WORKERS = 6
+# The ten table codes at once, one ngspice thread each, the longest first; the machine-wide
+# slots (benches/slots.py) start no more runs than there are cores.
+WORKERS = 10
 
 # The table's code-0 run steps to code 128 once its window is over, and the code-128 run is
 # held as long, so the difference of the two is the step's own response.

@@ -22,6 +22,8 @@ F0_FLOOR_MHZ = {"tt": 1.60, "slow_cold": 1.025, "fast_hot": 2.45}
 F0_FLOOR_OTHER_MHZ = 0.97
 # slowest clock of any code at any corner, for a run whose window outlasted its first stop
 F_SLOWEST_MHZ = F0_FLOOR_OTHER_MHZ / (1.0 + 0.0069 * 255)
+# a run that ended its window after its stop runs again for its first period's clock, 3 % slower
+SEEN_MARGIN = 0.97
 
 
 def f0_floor(corner):
@@ -95,6 +97,9 @@ set num_threads=1
 tran {T_MAX_NS}n {tstop_us:.3f}u 0 {T_MAX_NS}n
 {writes}meas tran tsu when v(clk)={half:.4f} rise=1 td={T_EN_US:g}u
 meas tran ta when v(clk)={half:.4f} rise=1 td={settle_us}u
+meas tran tc when v(clk)={half:.4f} rise=2 td={settle_us}u
+let t_period_us = 1e6 * (tc - ta)
+echo "t_period_us = $&t_period_us"
 meas tran tb when v(clk)={half:.4f} rise={periods + 1} td={settle_us}u
 meas tran vhi avg v(clk) from=$&ta to=$&tb
 meas tran iav avg vdd#branch from=$&ta to=$&tb
@@ -117,6 +122,16 @@ echo "t_window_us = $&t_window_us"
 """
 
 
+def seen_mhz(log):
+    """The clock's frequency over its first period after the settling time, as a run prints
+    it (t_period_us), or None where the run did not reach it."""
+    try:
+        t_us = measure.parse_figures(log, ["t_period_us"])["t_period_us"]
+    except measure.MeasureError:
+        return None
+    return 1.0 / t_us if t_us > 0 else None
+
+
 def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, edges=False,
              f_min_mhz=None):
     """Run one deck (see deck) in its own folder and return its figures; with edges, also
@@ -130,10 +145,11 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
     d = os.path.join(outdir, name)
     os.makedirs(d, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    for f_min in (f_min_mhz, F_SLOWEST_MHZ):
+    f_mins = [f_min_mhz or f0_floor(corner) / (1.0 + 0.0069 * code)]
+    while True:
         with open(os.path.join(d, "run.sp"), "w") as f:
             f.write(deck(code, vdd, header, netlist, settle_us, periods, step, t_stop_us, edges,
-                         f0_floor(corner), f_min))
+                         f0_floor(corner), f_mins[-1]))
         with slots.slot():
             p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True,
                                text=True)
@@ -141,8 +157,17 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
         with open(os.path.join(d, "run.log"), "w") as f:
             f.write(log)
         # A clock slower than this code's usual one (a slip in the circuit) ends its window
-        # after the stop: run again, long enough for the slowest clock.
+        # after the stop: run again, long enough for the clock's first period after
+        # settle_us, 3 % slower still; failing that, for the slowest clock, where that is
+        # longer. A run still short is an error (below).
         if "out of interval" not in log:
+            break
+        seen = seen_mhz(log) if len(f_mins) == 1 else None
+        if seen is not None:
+            f_mins.append(SEEN_MARGIN * seen)
+        elif F_SLOWEST_MHZ < min(f_mins):
+            f_mins.append(F_SLOWEST_MHZ)
+        else:
             break
     if p.returncode != 0:
         raise measure.MeasureError(f"ngspice failed at {name} (see {d}/run.log)")

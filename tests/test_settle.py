@@ -268,6 +268,47 @@ class Rerun(unittest.TestCase):
                                   self.GOOD], f_min_mhz=2.0)
         self.assertIn("tran 4n 65.828u 0 4n", decks[1])
 
+    SLIP = "Error: measure  tb  when(WHEN) : out of interval\n"
+
+    def test_rerun_follows_the_clock_seen(self):
+        # one period of 1.0 us after 26 us: 14 periods at 0.97 MHz
+        figs, decks = self.run_with([self.SLIP + "t_period_us = 1.0\n", self.GOOD])
+        self.assertEqual(len(decks), 2)
+        self.assertIn("tran 4n 40.433u 0 4n", decks[1])
+        self.assertEqual(figs["f_mhz"], 1.0)
+        # a slower clock seen asks for a longer run: 2.0 us, 14 periods at 0.485 MHz
+        _, decks = self.run_with([self.SLIP + "t_period_us = 2.0\n", self.GOOD])
+        self.assertIn("tran 4n 54.866u 0 4n", decks[1])
+
+    def test_then_the_slowest_clock(self):
+        _, decks = self.run_with([self.SLIP + "t_period_us = 1.0\n", self.SLIP, self.GOOD])
+        self.assertEqual(len(decks), 3)
+        self.assertIn("tran 4n 40.433u 0 4n", decks[1])
+        self.assertIn("tran 4n 65.828u 0 4n", decks[2])
+
+    def test_no_shorter_run_after_a_slow_clock(self):
+        # 4 us seen (0.2425 MHz with the margin) is slower than the slowest clock: after that
+        # run no shorter one follows, and the run fails
+        with self.assertRaises(MeasureError):
+            self.run_with([self.SLIP + "t_period_us = 4.0\n", self.SLIP, self.GOOD])
+
+    def test_unreadable_period_takes_the_slowest_clock(self):
+        for bad in ("t_period_us = failed\n", "t_period_us = -1.0\n", ""):
+            _, decks = self.run_with([self.SLIP + bad, self.GOOD])
+            self.assertIn("tran 4n 65.828u 0 4n", decks[1])
+
+    def test_seen(self):
+        self.assertAlmostEqual(tran.seen_mhz("t_period_us = 0.5\n"), 2.0)
+        self.assertIsNone(tran.seen_mhz("t_period_us = 0\n"))
+        self.assertIsNone(tran.seen_mhz("f_mhz = 1.0\n"))
+
+    def test_deck_prints_the_first_period(self):
+        with mock.patch.dict(os.environ, {"PDK_ROOT": "/pdk"}):
+            text = tran.deck(3, 1.2, "h.spice", "n.spice", 26.0, 12)
+        self.assertIn("meas tran ta when v(clk)=0.6000 rise=1 td=26.0u", text)
+        self.assertIn("meas tran tc when v(clk)=0.6000 rise=2 td=26.0u", text)
+        self.assertIn("let t_period_us = 1e6 * (tc - ta)", text)
+
     def test_good_run_is_not_repeated(self):
         _, decks = self.run_with([self.GOOD])
         self.assertEqual(len(decks), 1)
