@@ -106,9 +106,12 @@ reason.
        model-moving fault, which runs calib at tt alone, uses the cores); the layout fault
        aims at lvs; Magic's extraction takes seconds for the three cells. The whole-IP
        benches run on KLU, those that oscillate and pdown and enhold with a 4 ns largest
-       step; clkgate's whole-IP cases are shorter; the flow runs on four threads (design
-       notes, The trim arms on a fixed grid, items 12 and 13): 26 min 44 s and 32 min 31 s
-       on 8 cores in two runs of nearly the same work (the host's speed; CI time on the
+       step; clkgate's whole-IP cases are shorter; the flow runs on four threads; calib's
+       and trim's runs stop two periods after their windows, start the longest first and
+       hold to the cores through machine-wide slots (design notes, The trim arms on a fixed
+       grid, items 12, 13 and 17): 26 min 44 s and 32 min 31 s on 8 cores in two runs of
+       nearly the same work, and 32 min 31 s on e61a143 on a host where the benches before
+       item 17 took 39 min 5 s in signoff/wien.toml alone (the host's speed; CI time on the
        pending list).
      - .ci/run prints its wall time.
    * - F12

@@ -18,8 +18,10 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
 ```
 
 Results of `.ci/run` on a fresh clone of 43927ec (32 min 31 s on 8 cores, nothing else
-running; nearly the same work took 26 min 44 s on d84714d, every job being 20-25 % faster
-there, see signoff/pending).
+running). The CI runs of 2d6a7c3 and e61a143, whose benches stop sooner and hold their runs
+to the cores, printed the same figures to the last digit and also took 32 min 31 s each, on
+a host on which `signoff run signoff/wien.toml` alone took 39 min 5 s on 30e3093, whose benches
+are those of 43927ec (see signoff/pending).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other
@@ -85,7 +87,7 @@ Icarus Verilog, Python 3, GNU make, Yosys and OpenROAD with OpenROAD-flow-script
 | layout/ | core.py draws the core's three cells from the kit's device cells into build/gds; margins.py measures the LU.b distance and the wide-metal spacings on them |
 | rtl/ | wien_cal.sv, the calibration logic (its search-time ledger is in its header) |
 | model/ | wien_osc_model.sv, the real-number model, and its tables at tt, slow_cold and fast_hot (typed out by `make tables`) |
-| benches/ | ngspice decks and the command benches' scripts: calib.py, tran.py and measure.py (the whole oscillator's transients and their measurements), trim.py, acsweep.py (the cut loop's zero-phase frequency at all 256 codes), startup_post.py, codestep.py, cosim.py; the bench fixture and the benches' constant-gm reference |
+| benches/ | ngspice decks and the command benches' scripts: calib.py, tran.py and measure.py (the whole oscillator's transients and their measurements), slots.py (machine-wide slots that hold those runs to the cores), trim.py, acsweep.py (the cut loop's zero-phase frequency at all 256 codes), startup_post.py, codestep.py, cosim.py; the bench fixture and the benches' constant-gm reference |
 | tb/ | SystemVerilog testbenches: tb_calib.sv, tb_logic.sv, tb_reset.sv, tb_model.sv, wien_cal_cosim.sv (the logic's wrapper for d_cosim) |
 | flow/ | the calibration logic through the kit's stock OpenROAD flow (config.mk, SDC, run.sh, report.tcl) |
 | signoff/ | wien.toml (the whole IP), core.toml (the drawn core), the locked limits files, unchanged, and pending |

@@ -101,7 +101,7 @@ nets are probed as xNAME.xdut.NET.
 | bench | what it runs | what it prints |
 |---|---|---|
 | calib | wien_top at codes 0, 2^i and 255, the logic on the model, wien_top at the code found and two more | f_cal_mhz, f_model_mhz, cal_ms, model_err_pct, idd_ua, duty_pct, amp_mv, code |
-| startup | wien_top at codes 0, 128, 255; startup_post.py finds the first edge after which every period is within 2 % of the settled one and every high phase within 40-60 % | t_us, EN at VDD/2 to that edge |
+| startup | wien_top at codes 0, 128, 255, stopped at 20, 30 and 40 us (12 periods of each code's clock at slow_cold after EN and 2 us); startup_post.py finds the first edge after which every period is within 2 % of the settled one and every high phase within 40-60 % | t_us, EN at VDD/2 to that edge |
 | clock | wien_top at the tt calibration code, 12 periods after 26 us | f_mhz, duty_pct, amp_mv, thd_pct (harmonics 2-5 of SINE, in-deck Fourier sum) |
 | trim | the AC sweep below, then wien_top at the carry codes, 0, 255 and both codes of the four largest other AC steps | f_top_mhz, f_bottom_mhz, step_pct (the largest of every step run in transient), ac_step_pct, steps_checked |
 | acsweep (in trim, and make armsmatch) | ota's cut loop at all 256 codes, four ngspice processes; each off plate has 10 Gohm to VCM and the comparator is held disabled (see The trim arms on a fixed grid) | ac_f_top_mhz, ac_f_bottom_mhz, ac_step_pct and ac_step_code (the largest of the 255 steps of the zero-phase frequency) |
@@ -124,7 +124,12 @@ calib fits the model's table from its runs (benches/measure.py). From codes 0, 2
 w_i = f0 / f(2^i) - 1 = u_i + k u_i^2 for each bit alone, and code 255 (all bits) fixes k.
 g and tau, the slowly settling part of a code step and its time constant, come from a run
 stepped from code 0 to 128 against a run held at 128. The whole-oscillator runs of calib
-and trim (benches/tran.py) run in parallel, each in its own folder on one ngspice thread.
+and trim (benches/tran.py) run in parallel, each in its own folder on one ngspice thread,
+the longest first; every ngspice run that calib, trim (its AC sweep too) and codestep start
+themselves first takes one of as many machine-wide slots as the machine has cores
+(benches/slots.py), so that calib at three corners and trim never start more runs than
+there are cores. A run stops two periods after its window at the slowest clock expected, and
+runs again longer if its clock was slower still (The trim arms on a fixed grid, item 17).
 Every measurement raises an error on a missing, unreadable or impossible input and never
 reads it as zero. The unit tests in tests/ feed them signals with known answers, tight
 enough to catch a factor of two or a swapped sign, in both orders where a worst is picked,
@@ -774,3 +779,60 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
    both runs. The figures of the two runs agree but for model_agree at slow_cold (0.1176
    against 0.1172 %) and the settling fit at slow_cold (item 15).
 
+17. CI time, third part. On the host of this work a `signoff run signoff/wien.toml` of
+   30e3093 (the benches of the CI run of 43927ec) took a spec stage of 1927 s and planted
+   faults of 418 s, against 1626 and 296 s in that CI run. Each ngspice process's CPU time,
+   read every 5 s: calib 4975 s at its three corners, trim 3233 s (its AC sweep 420 s),
+   clock 1931 s (1834 s of them the 20 mismatch samples), clkgate 1243 s, startup 950 s,
+   vsens 442 s, ota 351 s, pdown and enhold 336 s; the flow's four threads were not read.
+   In the first 15 min up to 33 ngspice runs were at once on the 8 cores: calib's ten
+   workers at each corner beside signoff's five other slots.
+   - Where a run's time goes (ngspice's rusage, the clock deck at tt): 85 s of analysis,
+     75 s of it in loading the matrix (the devices' equations; about 235 PSP transistors),
+     50,940 Newton iterations over 15,348 time points, 1,629 of them rejected. The
+     iteration count repeats from run to run; the CPU time of the same deck did not (61 to
+     95 s on this host), so the trials below compare iterations.
+   - Runs at once. The clock deck cut to 20 us (21,660 iterations in every copy): 8 copies
+     at once on 8 cores took 41.5 s of CPU each (29 to 46 s), 24 copies 50.6 s each, 22 %
+     more for the same work. Fix: every ngspice run that calib, trim (its AC sweep too) and
+     codestep start themselves first takes one of as many machine-wide slots as the
+     machine has cores (benches/slots.py, a lock on a file in the system's temporary
+     folder, which holds no data and goes with the process), and calib and trim start
+     their longest runs first.
+   - Stops. A run of calib or trim stops two periods after its window at a floor 3 % under
+     the corner's f(0) (four periods at 6 % before), and a check run 3 % under the model's
+     clock (6 % before). ngspice's steps do not depend on the stop, so every figure is the
+     same to the printed digit (the CI run of 2d6a7c3 against the signoff run of 30e3093
+     above: values.csv, calib's tables and trim's steps equal). A run whose clock is
+     slower than expected ends its window after the stop and runs again: first for the
+     clock's first period after settling,
+     3 % slower, then for the slowest clock. Only a broken circuit does that: in the planted
+     fault code_bus_reversed codes 1, 2 and 4 carry bits 7, 6 and 5, and on 2d6a7c3, which
+     reran them for the slowest clock (65.8 us) after the others, the fault stage took
+     433 s.
+   - startup stops each code 12 periods of its clock at slow_cold after EN and 2 us (20, 30
+     and 40 us, 42 us for all three before): at slow_cold t_us reads 1.4065 us as before,
+     with 12 rising edges at code 255 (`signoff sim signoff/wien.toml startup --corner
+     slow_cold`).
+   - Tried and not taken: reltol 3e-4 in the whole-IP decks. At tt it took 12 % fewer
+     iterations (clock deck), moved f by 1e-5 and the duty by 0.02 points, and the carry
+     127->128 by 0.0003 points (trim decks by hand). At slow_cold, code 128 (bench startup),
+     the clock buffer then let one comparator pulse pass with no CLK pulse at 19.84 us: the
+     comparator's output rose in steps of 1.9 and 1.3 ns and the buffer's latch turned,
+     where reltol 1e-4 takes that edge in steps of 0.02 to 0.05 ns and CLK follows every
+     pulse. A numerical fault of the coarse step, which no run at 1e-4 has shown; how much
+     margin the latch's hand-off has against a fast kick was not measured beyond this.
+     Every deck keeps reltol 1e-4, and a unit test holds tran.py's decks to it. reltol 5e-4
+     and 1e-3 (23 and 35 % fewer iterations) moved the carry 127->128 by 0.004 and 0.005
+     points, and trtol 14 with reltol 3e-4 by 0.0018 points; a 5 ns largest step (8 % fewer
+     iterations) stays out for the reason of item 12.
+   - Result: `.ci/run` on a fresh clone of 2d6a7c3 took 32 min 31 s on this host (spec
+     stage 1484 s against the 1927 s above, planted faults 433 s); of e61a143, which adds
+     the rerun for the clock seen and starts calib's ten table runs at once under the
+     slots, 32 min 31 s again (spec stage 1621 s, planted faults 300 s): the fault's
+     table ended within 10 s of its 88 us runs, its reruns stopping at 42.5, 38.6 and
+     36.7 us. Between the two CI runs the deck benches that these changes leave alone
+     (clkgate, vsens, enhold) took 8 to 27 % more CPU, and calib, trim and clock 4 to 10 %
+     more, so the host's speed moved the spec stage by about as much as the changes. Both runs passed and printed the same figures
+     as 43927ec. The 30 min aim is not met on this host; ci_time stays on the pending
+     list with these figures.
