@@ -11,9 +11,7 @@ ROOT = os.getcwd()
 N_PER = 12           # periods averaged
 T_SETTLE_US = 26.0   # enable at 6 us plus the 20 us start-up budget (start-up is under 1.3 us)
 CHECK_STOP = 0.97    # a check run stops 3 % slow of the model's clock, which agrees within 0.6 %
-# The ten table codes at once, one ngspice thread each, the longest first; the machine-wide
-# slots (benches/slots.py) start no more runs than there are cores.
-WORKERS = 10
+WORKERS = 10         # the ten table codes at once, held to the cores by slots.py
 
 # The table's code-0 run steps to code 128 once its window is over, and the code-128 run is
 # held as long, so the difference of the two is the step's own response.

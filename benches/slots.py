@@ -1,12 +1,3 @@
-"""Machine-wide slots for the ngspice runs that the command benches start themselves.
-
-calib at three corners, trim and signoff's other benches run at the same time, and calib and
-trim each start several ngspice runs. Each such run takes one of as many slots as the machine
-has cores before it starts, so that together they never start more runs than there are cores:
-24 runs at once on 8 cores took 22 % more CPU a run than 8 (design notes). A slot is an
-exclusive lock (flock) on a file in the system's temporary folder; it holds no data, and the
-system drops it when the process ends. Results never depend on which slot a run gets.
-"""
 import contextlib
 import fcntl
 import os
@@ -26,6 +17,10 @@ def default_folder():
     return os.path.join(tempfile.gettempdir(), f"wien-ngspice-slots-{os.getuid()}")
 
 
+# Every ngspice run that calib, trim and codestep start takes a slot first, so that with calib
+# at three corners and signoff's own benches beside them no more of these runs start than
+# the machine has cores: 24 runs at once on 8 cores took 22 % more CPU a run than 8. A slot
+# is a flock on an empty file, which the system drops when the process ends.
 @contextlib.contextmanager
 def slot(n=None, folder=None):
     """Hold one of n slots (the machine's cores by default) while the block runs; wait for

@@ -14,6 +14,12 @@ T_EN_US = 6.0        # EN rises, once the bias reference has started
 T_MAX_NS = 4
 SPARE_PERIODS = 2    # a window may open a period late, and one period more is spare (stop_us)
 
+
+def slowest_mhz(code, f0_min_mhz):
+    """Slowest clock expected at code, from the slowest code-0 clock."""
+    return f0_min_mhz / (1.0 + 0.0069 * code)
+
+
 # SLOWEST CODE-0 FREQUENCY A RUN MAY SEE, MHz
 # About 3 % under calib's f(0) at each corner (1.651, 1.057 and 2.529 MHz), so a run stops
 # soon after its window; a run whose clock is slower still ends its window after the stop
@@ -21,7 +27,7 @@ SPARE_PERIODS = 2    # a window may open a period late, and one period more is s
 F0_FLOOR_MHZ = {"tt": 1.60, "slow_cold": 1.025, "fast_hot": 2.45}
 F0_FLOOR_OTHER_MHZ = 0.97
 # slowest clock of any code at any corner, for a run whose window outlasted its first stop
-F_SLOWEST_MHZ = F0_FLOOR_OTHER_MHZ / (1.0 + 0.0069 * 255)
+F_SLOWEST_MHZ = slowest_mhz(255, F0_FLOOR_OTHER_MHZ)
 # a run that ended its window after its stop runs again for its first period's clock, 3 % slower
 SEEN_MARGIN = 0.97
 
@@ -55,10 +61,10 @@ def includes(header, netlist):
 def stop_us(code, settle_us, periods, f0_min_mhz, t_stop_us=None, f_min_mhz=None):
     """Stop time of a run at code (us): the window's end at the slowest clock expected, or
     t_stop_us where that is later."""
-    # longest period expected at this code; the window opens at the first rising edge after
-    # settle_us, up to a period late, and one period more is spare
+    # the window opens at the first rising edge after settle_us, up to a period late, and
+    # one period more is spare
     if f_min_mhz is None:
-        f_min_mhz = f0_min_mhz / (1.0 + 0.0069 * code)
+        f_min_mhz = slowest_mhz(code, f0_min_mhz)
     t_us = settle_us + (periods + SPARE_PERIODS) / f_min_mhz
     if t_stop_us is not None:
         if t_stop_us < t_us:
@@ -145,7 +151,7 @@ def run_code(code, vdd, outdir, settle_us, periods, step=None, t_stop_us=None, e
     d = os.path.join(outdir, name)
     os.makedirs(d, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    f_mins = [f_min_mhz or f0_floor(corner) / (1.0 + 0.0069 * code)]
+    f_mins = [f_min_mhz or slowest_mhz(code, f0_floor(corner))]
     while True:
         with open(os.path.join(d, "run.sp"), "w") as f:
             f.write(deck(code, vdd, header, netlist, settle_us, periods, step, t_stop_us, edges,
