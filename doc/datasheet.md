@@ -207,8 +207,8 @@ window that the nominal tuning aims at.
   on signoff/wien.toml and signoff/core.toml. Every table above that names bench calib,
   startup, ota, cout, enhold, trim, clock, vsens, pdown or flow at tt comes from it, with
   the core extracted from layout/core.py's layout, and so do the model tables and the
-  plots (doc/plots.py on that run's folder). The CI runs of 2d6a7c3 and e61a143 (32 min
-  31 s each), whose benches stop sooner and share the cores differently, printed the same
+  plots (doc/plots.py on that run's folder). The CI runs of 2d6a7c3, e61a143 and 4dc4d64
+  (32 min 31 s, 32 min 31 s and 31 min 51 s), whose benches stop sooner and share the cores differently, printed the same
   figures to the last digit (values.csv, calib's tables and trim's steps compared).
 - `make drift` on d84714d, whose bench clock equals 43927ec's.
 - `make mismatch` on 0dc0bb9, and `make armsmatch` on 89cd363, the circuit of the CI run;

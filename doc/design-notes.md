@@ -834,5 +834,7 @@ attempts at trim_step on these arms are in the attempts notes for trim_step.
      36.7 us. Between the two CI runs the deck benches that these changes leave alone
      (clkgate, vsens, enhold) took 8 to 27 % more CPU, and calib, trim and clock 4 to 10 %
      more, so the host's speed moved the spec stage by about as much as the changes. Both runs passed and printed the same figures
-     as 43927ec. The 30 min aim is not met on this host; ci_time stays on the pending
+     as 43927ec, and so did the run of 4dc4d64 (the same benches with tran.py's floor
+     formula in one place): 31 min 51 s, spec stage 1607 s, planted faults 269 s. The
+     30 min aim is not met on this host; ci_time stays on the pending
      list with these figures.
