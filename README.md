@@ -20,9 +20,8 @@ search counts its cycles against the die's 32.768 kHz crystal clock and sets the
 Results of `.ci/run` on a fresh clone of 43927ec (32 min 31 s on 8 cores, nothing else
 running). The CI runs of 2d6a7c3, e61a143 and 4dc4d64, whose benches stop sooner and hold
 their runs to the cores, printed the same figures to the last digit and took 32 min 31 s,
-32 min 31 s and 31 min 51 s, on
-a host on which `signoff run signoff/wien.toml` alone took 39 min 5 s on 30e3093, whose benches
-are those of 43927ec (see signoff/pending).
+32 min 31 s and 31 min 51 s, on a host on which `signoff run signoff/wien.toml` alone took
+39 min 5 s on 30e3093, whose benches are those of 43927ec (see signoff/pending).
 `signoff run` ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/wien.toml, where everything that failed stands in signoff/pending. "Extracted core"
 means the OTA, the resistors and both trim arms extracted from their layout, with the other
