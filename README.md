@@ -38,7 +38,7 @@ row names is shown (tt; slow_cold = ss 1.08 V -40 C wcs; fast_hot = ff 1.32 V 85
 | duty_mc: 20 mismatch samples at code 93 | 48.2 % | 40-60 % | tt | met, extracted core |
 | cal_model_f: landing on the model | 1.0056 MHz | 0.988-1.012 | slow_cold | met, model |
 | cal_model_time: reset to done | 4.592 ms | <= 5 ms | all | met, model |
-| model_agree: model against transistors | 0.141 % | <= 0.6 % | fast_hot | met, model and extracted core |
+| model_agree: model against transistors at the found code, 85 and 170 | 0.141 % | <= 0.6 % | fast_hot | met, model and extracted core |
 | trim_top: f at code 0 | 1.6511 MHz | >= 1.65 | tt | met, extracted core |
 | trim_bottom: f at code 255 | 0.5995 MHz | <= 0.60 | tt | met, extracted core |
 | trim_step: largest step | 0.7203 % | <= 0.7 % | tt | **missed** (pending, four recorded attempts on the arms drawn on a fixed grid), extracted core |

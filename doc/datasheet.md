@@ -76,7 +76,7 @@ Extracted core, bench calib unless noted; minimum and maximum over the three cor
 | frequency at the code found (MHz) | 1.0067 | 1.0066 | 1.0020 | 1.0020 | 1.0067 | 0.98-1.02 |
 | frequency where the model lands (MHz, model) | 1.0055 | 1.0056 | 1.0029 | 1.0029 | 1.0056 | 0.988-1.012 |
 | reset to done (ms, model) | 4.592 | 4.592 | 4.592 | 4.592 | 4.592 | 5 |
-| model against transistors, worst of 3 codes (%) | 0.132 | 0.118 | 0.141 | 0.118 | 0.141 | 0.6 |
+| model against transistors, worst of the found code, 85 and 170 (%) | 0.132 | 0.118 | 0.141 | 0.118 | 0.141 | 0.6 |
 | supply current while oscillating, IBIAS included (uA) | 7.60 | 4.11 | 12.92 | 4.11 | 12.92 | 12 at tt |
 | duty cycle at the code found (%) | 49.8 | 48.7 | 50.1 | 48.7 | 50.1 | 40-60 |
 | SINE amplitude, peak (mV) | 336 | 316 | 302 | 302 | 336 | - |
